@@ -1,0 +1,56 @@
+bias start-up on fast and slow supply ramps
+
+* fast ramp
+vfast fastsupply 0 pwl(0 0 1u {vdd})
+rfast fastsupply fast 100
+xfast fast 0 fast fastib bias
+vfastib fastib fastload 0
+xfastload fast 0 fastload fastreset por
+
+* slow ramp
+vslow slowsupply 0 pwl(0 0 1m {vdd})
+rslow slowsupply slow 100
+xslow slow 0 slow slowib bias
+vslowib slowib slowload 0
+xslowload slow 0 slowload slowreset por
+
+* reference, started at its operating point
+vref refsupply 0 {vdd}
+rref refsupply ref 100
+xref ref 0 ref refib bias
+vrefib refib refload 0
+xrefload ref 0 refload refreset por
+.ic v(xref.pg)={vdd-0.65} v(xref.ga)=0.5 v(xref.gr)=0.6 v(xref.deg)=0.05
++ v(xref.done)={vdd} v(xref.kick)=0
+
+.control
+tran 10n 1.03m 0 0.2u
+
+* reference current, at the end of the run
+meas tran ib_ref find i(vrefib) at=1.029e-3
+let ib_na = 1e9*ib_ref
+
+* Settling is the last time outside the 10% band, less the end of the ramp (1 us and 1 ms).
+* A bias that never starts stays outside until the end, so it reads the whole remaining run.
+let fast_error = abs(i(vfastib) - ib_ref)/ib_ref
+let slow_error = abs(i(vslowib) - ib_ref)/ib_ref
+let fast_last = vecmax(time*(fast_error gt 0.1))
+let slow_last = vecmax(time*(slow_error gt 0.1))
+
+let fast_us = 1e6*(fast_last - 1e-6)
+let slow_us = 1e6*(slow_last - 1e-3)
+if fast_us < 0
+  let fast_us = 0
+end
+if slow_us < 0
+  let slow_us = 0
+end
+let start_us = fast_us
+if slow_us > fast_us
+  let start_us = slow_us
+end
+
+print fast_us slow_us
+print start_us ib_na
+.endc
+.end

@@ -1,0 +1,59 @@
+carrier onset at 4.5 Vpp into the logic load
+
+.include cells/frontend.sp
+.param vpp=4.5 fc=915e6 tramp=1.25u tstop=4u rlogic=45k
+
+* antenna, a floating EMF with a linear envelope
+bemf emf1 emf2 v = 0.5*vpp*min(time/tramp, 1)*sin(2*pi*fc*time)
+vsense emf1 source1 0
+rsource1 source1 rf1 100
+rsource2 emf2 rf2 100
+cpad1 rf1 0 0.1p
+cpad2 rf2 0 0.1p
+
+xdut rf1 rf2 vdd 0 vdd por_n frontend
+
+* logic
+rlogic vdd 0 {rlogic}
+xlogicp logic por_n vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xlogicn logic por_n 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1
+
+.control
+save v(rf1) v(rf2) v(vdd) v(por_n) i(vsense) v(xdut.xrc.gate)
+tran 20p 4u 0 21.8p
+
+* steady state, last 200 carrier periods
+let window = 200/915e6
+meas tran vdd_v avg v(vdd) from=(4u-window) to=4u
+meas tran por_n_v find v(por_n) at=4u
+let ready_v = 0
+if por_n_v > 0.5*vdd_v
+  let ready_v = vdd_v
+end
+
+* start-up
+let t1v1_us = 4
+meas tran t1v1 when v(vdd)=1.1 rise=1
+if t1v1 > 0
+  let t1v1_us = 1e6*t1v1
+end
+meas tran clamp_gate_v max v(xdut.xrc.gate)
+
+* release of the reset
+let release_us = 4
+meas tran release when v(por_n)=0.6 rise=1
+if release > 0
+  let release_us = 1e6*release
+end
+
+print ready_v vdd_v t1v1_us clamp_gate_v release_us
+
+* port record for the efficiency
+let vport = v(rf1) - v(rf2)
+let iport = i(vsense)
+let vload = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata pce.dat vport iport vload
+.endc
+.end

@@ -1,0 +1,44 @@
+reset release and hysteresis on a slow supply ramp
+
+* supply, 1 ms up and 1 ms down
+vsupply supply 0 pwl(0 0 1m {vdd} 2m 0)
+rsupply supply VDD 1k
+
+xbias VDD 0 VDD IB bias
+xdut VDD 0 IB POR_N por
+
+* logic input
+xloadp logic POR_N VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+xloadn logic POR_N 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1
+
+.control
+tran 0.5u 2m
+
+* POR_N against half the supply
+let level = v(POR_N) - 0.5*v(VDD)
+
+* A failed measure keeps the value set here, so a reset that never releases prints 0.
+let t_rise = 0
+let t_fall = 0
+meas tran t_rise when level=0 rise=1 td=0.1m
+meas tran t_fall when level=0 fall=1 td=1m
+
+let rise_v = 0
+let fall_v = 0
+if t_rise > 0
+  meas tran rise_v find v(VDD) at=t_rise
+end
+if t_fall > 0
+  meas tran fall_v find v(VDD) at=t_fall
+end
+
+let hyst_mv = 0
+if rise_v > 0
+  if fall_v > 0
+    let hyst_mv = 1000*(rise_v - fall_v)
+  end
+end
+
+print rise_v hyst_mv
+.endc
+.end

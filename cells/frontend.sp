@@ -1,0 +1,26 @@
+* UHF RFID power front end, top level
+.subckt frontend RF1 RF2 VDD VSS EN POR_N
+
+* pins
+XPC1 RF1 VDD VSS pinclamp
+XPC2 RF2 VDD VSS pinclamp
+
+* rectifier and storage
+XBR RF1 RF2 VDD VSS bridge
+
+* supply protection
+XRC VDD VSS railclamp
+XLIM VDD VSS limiter
+
+* bias and reset
+XBIAS VDD VSS EN IB bias
+XPOR VDD VSS IB POR_N por
+
+* estimated wire loads
+* Pins about 300 um of Metal3 each to the bridge, VDD about 600 um around the core.
+CW1 RF1 VSS 30f
+CW2 RF2 VSS 30f
+CWDD VDD VSS 60f
+CWIB IB VSS 5f
+CWPOR POR_N VSS 5f
+.ends frontend

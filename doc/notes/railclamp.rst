@@ -1,0 +1,188 @@
+Rail clamp
+==========
+
+The rail clamp is a 2000 um sg13_hv_nmos from VDD to VSS. It is switched on by an ESD event
+and held on for about a microsecond. A short RC detector (rppd and an NMOS capacitor) notices a
+fast rise of VDD. Its trigger device feeds a stack of three PMOS diodes, so the trigger only gets
+through when VDD is also above a level between about 3 V (ff_hot) and 3.6 V (ss_cold). The trigger then
+discharges a timer node, an inverter drives the clamp gate from the timer, and a weak PMOS
+recharges the timer in about 1 us. A MIM capacitor from VDD to the gate covers the first
+nanosecond of an HBM event, before the trigger chain has caught up.
+
+In normal operation the detector follows VDD, the trigger device is off, the stack carries no
+current, the timer sits at VDD and the gate is held at VSS by the driver and a 500 Ohm resistor.
+The cell's only idle current is leakage.
+
+Detector and level threshold
+----------------------------
+
+The detector is 74 kOhm of rppd from VDD to ``rc`` and an NMOS capacitor of 15 by 15 um from
+``rc`` to VSS. From 1.2 V up it is in inversion and gives 0.92 to 1.02 pF.
+
+.. list-table:: Detector time constant, from the PDK's models (operating point and 1 MHz AC)
+   :header-rows: 1
+
+   * - corner
+     - rppd (kOhm)
+     - MOS capacitor (pF)
+     - time constant (ns)
+   * - tt
+     - 74.4
+     - 0.94 to 0.99
+     - 70 to 73
+   * - ss_cold
+     - 81.0
+     - 0.92 to 0.95
+     - 74 to 77
+   * - ff_hot
+     - 67.7
+     - 0.98 to 1.02
+     - 66 to 69
+   * - sf_hot
+     - 75.2
+     - 0.92 to 0.96
+     - 69 to 72
+
+At the 2.5 V/us start-up ramp the detector lags VDD by about 0.18 V, far below the trigger PMOS
+threshold. When the carrier returns after a gap, though, VDD rises by 1.3 V in 10 ns or by
+2.5 V in 20 ns, and the detector lags by nearly all of it. The trigger PMOS (``xp1``) then
+turns on, but its current has to pass three diode-connected PMOS (``xs1`` to ``xs3``, each in
+its own well) before it lifts ``trig`` across 50 kOhm of rhigh. The timer device ``xf`` only wins
+against the timer keeper once ``trig`` is near an NMOS threshold. Because the stack is in series
+with ``xp1``, it carries no current while the detector is quiet.
+
+We measured the threshold with a 10 ns step of the supply to a fixed level through 10 Ohm, one
+level at a time, and counted the clamp as fired when its gate passed 1 V.
+
+.. list-table:: Lowest step that fires the clamp (levels tried: 2.5 to 4.6 V in 0.3 V steps)
+   :header-rows: 1
+
+   * - corner
+     - does not fire
+     - fires
+   * - tt
+     - 3.1 V
+     - 3.4 V
+   * - ss_cold
+     - 3.4 V
+     - 3.7 V
+   * - ff_hot
+     - 2.8 V
+     - 3.1 V
+   * - sf_hot
+     - 2.8 V
+     - 3.1 V
+
+In operation VDD stays at or below 2.5 V, so the threshold is clear of it at every corner. ff_hot
+has the lowest thresholds.
+
+On-timer and gate driver
+------------------------
+
+``xf`` pulls the timer low. ``xgp`` (200 um) and ``xgn`` (20 um) drive the gate from it. While the
+clamp is off, the keeper ``xts`` holds the timer at VDD so that supply edges cannot couple it
+down. It is driven by its own small inverter (``xhp``, ``xhn``), because the gate itself may sit
+well below VDD while the clamp is on. Once the timer has fallen, the keeper lets go and only
+``xtw`` (0.5 by 20 um) recharges it. With a 5 V step behind 50 Ohm, the clamp pulls VDD down to
+1.24 to 1.36 V and stays on for 1.26 us (tt), 1.23 us (ss_cold), 1.06 us (ff_hot) and 0.94 us
+(sf_hot).
+
+The hv NMOS in the PDK's model snaps back once its gate sits between about 0.5 and 1.2 V and its
+drain is high. The jump comes at 3.6 V with the gate at 1.0 V, at 4.25 V at 0.7 V and at 6.2 V at
+0.5 V, with about 25 mV of hysteresis, and there is none up to 8 V with the gate at 1.5 V or more.
+An HBM event into 10 pF lifts VDD by 4 V in well under a nanosecond, faster than the trigger chain.
+The 28 by 28 um MIM from VDD to the gate (about 1.2 pF) therefore lifts the gate on any edge
+faster than about 1 V/ns, and the chain takes over within a few nanoseconds. On the carrier
+return (0.13 V/ns) the same capacitor, the clamp's overlap and the 500 Ohm resistor give the gate
+about 0.1 V.
+
+Figures
+-------
+
+The testbench ``clamp`` drives VDD through 10 Ohm with 10 pF on VDD, and holds four copies of
+the cell, one for each test:
+
+* a start-up ramp from 0 to 2.5 V at 2.5 V/us (``ramp_gate_v``, the gate peak),
+* a carrier return of 0 to 1.3 V in 10 ns, then a fall to 0 V and 0 to 2.5 V in 20 ns
+  (``return_gate_v``),
+* a 2 kV HBM discharge (100 pF and 1.5 kOhm, 10 ns rise, 1.33 A peak) into the unpowered supply
+  (``esd_vdd_max_v``, and ``esd_on_us``, the time from the gate's first rise through 1 V to its
+  last fall),
+* the corner supply, settled, averaged from 5 to 6 us (``iq_na``).
+
+The gate must stay below 0.3 V on the first two. The testbench also prints the two crossing
+times and the idle supply current behind ``esd_on_us`` and ``iq_na``.
+
+.. list-table:: ``signoff sim`` on the schematic, nominal, one run at each corner
+   :header-rows: 1
+
+   * - corner
+     - ramp_gate_v
+     - return_gate_v
+     - esd_vdd_max_v
+     - esd_on_us
+     - iq_na (at the corner supply)
+   * - tt (1.5 V)
+     - 0.0024
+     - 0.117
+     - 4.44
+     - 0.52
+     - 0.096
+   * - ss_cold (1.2 V)
+     - 0.0027
+     - 0.136
+     - 4.69
+     - 0.59
+     - 0.0001
+   * - ff_hot (2.5 V)
+     - 0.0020
+     - 0.099
+     - 4.26
+     - 0.47
+     - 24.7
+   * - sf_hot (2.5 V)
+     - 0.0024
+     - 0.116
+     - 4.40
+     - 0.55
+     - 3.8
+
+The on-time in the HBM test is shorter than the timer's, because the discharge is over by then.
+Once the HBM current has decayed, the clamp pulls VDD below 1 V and the gate, driven from VDD,
+follows it. The timer keeps the gate at VDD throughout the 150 ns decay. Outside signoff, with
+the cell alone on ngspice, the idle current at 1.8 V and ff_hot was 18.8 nA. Mismatch was not
+run.
+
+A harsher current pulse (1.33 A peak, 4 ns rise time constant, 150 ns decay) was also run outside
+signoff at every corner, and peaked at 4.61 to 4.87 V.
+
+Design failures
+---------------
+
+* **HBM run stopped with "timestep too small".** The first cut charged a 0.3 pF timer capacitor
+  tied to VDD, which held the timer at VDD on a fast edge, so the gate sat near 0.5 V while VDD
+  passed 5 V, inside the model's snapback. We removed the capacitor, put in the keeper, and added
+  the MIM from VDD to the gate. A 0.6 pF MIM passed the HBM test at every corner but still stopped
+  on the 4 ns pulse at ss_cold. A 1.2 pF MIM passes both.
+* **Gate rose 0.20 V on the ramp and 0.40 V on the return.** While VDD was below a threshold
+  nothing held the gate, and the clamp's drain overlap lifted it. The level node's pull-down, an
+  NMOS with its gate on VDD, also coupled the level node up to 0.74 V on the 10 ns edge and let
+  the trigger through. We added the gate resistor and replaced the pull-down with rhigh.
+* **Idle current of 2.1 uA at 1.8 V and ff_hot.** The diode stack first hung from VDD on its own
+  and conducted at 1.8 V, where three hot, fast PMOS thresholds add to only about 1.5 V. With the
+  stack in series with the trigger PMOS, the idle current is 0.1 nA at tt and 19 nA there.
+* **Timer let go after 40 ns.** With the keeper driven from the clamp gate, the clamp pulled VDD
+  to 1.65 V while the gate reached only 1 V. The keeper then turned on and the clamp relaxed into
+  an oscillation. The keeper now has its own inverter, and ``xgp`` was doubled to 200 um.
+* **Threshold above 4 V at tt.** A 1 by 0.4 um keeper took more current than the stack could
+  give. We lengthened it to 2 um and doubled the trigger resistor to 50 kOhm.
+
+Open points
+-----------
+
+* The clamp's response in the first nanosecond rests on the gate coupling, and the margin
+  against the model's snapback is small. A 0.6 pF MIM already stopped the 4 ns pulse at ss_cold,
+  so an edge faster than those tried may stop the run rather than show a snapback. A standard HBM
+  waveform with its series inductance has not been run.
+* The HBM test is on the schematic. The clamp's drain and the MIM to the gate will gain wiring
+  capacitance after extraction.

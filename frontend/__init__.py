@@ -1,0 +1,1 @@
+"""Measurements on the UHF RFID power front end's transient runs."""

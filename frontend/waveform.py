@@ -1,0 +1,53 @@
+"""Reading ngspice wrdata records."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class RecordError(ValueError):
+    """A waveform record that cannot give a trustworthy figure."""
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns the time axis and one array for each requested vector name, in order.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise RecordError(f"{path}: empty record")
+
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise RecordError(f"{path}: the first column is not time")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise RecordError(f"{path}: no column for {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise RecordError(f"{path}:{number}: {len(fields)} fields where {len(header)} were written")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: unreadable number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise RecordError(f"{path}:{number}: value is not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise RecordError(f"{path}: fewer than two samples")
+
+    table = np.array(rows)
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise RecordError(f"{path}: time does not rise monotonically")
+    columns = [table[:, header.index(name)] for name in names]
+    return time, columns
