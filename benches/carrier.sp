@@ -1,22 +1,7 @@
 carrier onset at 4.5 Vpp into the logic load
 
-.include cells/frontend.sp
-.param vpp=4.5 fc=915e6 tramp=1.25u tstop=4u rlogic=45k
-
-* antenna, a floating EMF with a linear envelope
-bemf emf1 emf2 v = 0.5*vpp*min(time/tramp, 1)*sin(2*pi*fc*time)
-vsense emf1 source1 0
-rsource1 source1 rf1 100
-rsource2 emf2 rf2 100
-cpad1 rf1 0 0.1p
-cpad2 rf2 0 0.1p
-
-xdut rf1 rf2 vdd 0 vdd por_n frontend
-
-* logic
-rlogic vdd 0 {rlogic}
-xlogicp logic por_n vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xlogicn logic por_n 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1
+.param vpp=4.5 tramp=1.25u rlogic=45k
+.include benches/antenna.inc
 
 .control
 save v(rf1) v(rf2) v(vdd) v(por_n) i(vsense) v(xdut.xrc.gate)

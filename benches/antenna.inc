@@ -1,0 +1,19 @@
+* antenna fixture around the whole front end
+* Needs vpp, rlogic and tramp. The EMF is floating, behind 100 Ohm in each lead, with 0.1 pF of
+* pad on each pin; its envelope rises linearly from zero over tramp.
+.include cells/frontend.sp
+.param fc=915e6
+
+bemf emf1 emf2 v = 0.5*vpp*min(time/tramp, 1)*sin(2*pi*fc*time)
+vsense emf1 source1 0
+rsource1 source1 rf1 100
+rsource2 emf2 rf2 100
+cpad1 rf1 0 0.1p
+cpad2 rf2 0 0.1p
+
+xdut rf1 rf2 vdd 0 vdd por_n frontend
+
+* logic
+rlogic vdd 0 {rlogic}
+xlogicp logic por_n vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xlogicn logic por_n 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1
