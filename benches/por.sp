@@ -3,6 +3,7 @@ reset release and hysteresis on a slow supply ramp
 * supply, 1 ms up and 1 ms down
 vsupply supply 0 pwl(0 0 1m {vdd} 2m 0)
 rsupply supply VDD 1k
+cstore VDD 0 10p
 
 xbias VDD 0 VDD IB bias
 xdut VDD 0 IB POR_N por
@@ -12,7 +13,7 @@ xloadp logic POR_N VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 xloadn logic POR_N 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 .control
-tran 0.5u 2m
+tran 0.5u 2m 0 20n
 
 * POR_N against half the supply
 let level = v(POR_N) - 0.5*v(VDD)

@@ -105,3 +105,23 @@ Failures met
 * Line sensitivity. Pair and mirrors at L = 1 to 2 um gave 60% more current at 2.5 V than at
   0.9 V. L = 4 um cut that to under 20% but added capacitance and slowed the start-up. The committed cut
   uses L = 2 um.
+
+Mismatch
+--------
+
+Over the 30-sample mismatch run at tt the reset releases anywhere from 0.67 to 1.37 V, and many
+samples give no value, so por_rise_mc and por_hyst_mc stay open. The bias is the cause. An EKV
+estimate of the present loop (K = 8, Wr/Wd = 1.25) gives about 14% of current per mV of pair
+offset and about 19 times any error in Wr/Wd, while the kit's mismatch data give roughly 5 mV of
+sigma for the 1/2 um pair device. Stiffness would need the triode device and its diode out of weak
+inversion, and the 0.89 V that the bias must run from at ss_cold caps the diode's overdrive at
+about 70 mV. The best MOS-only case found (K = 32) still moves about 6% per mV.
+
+A second attempt replaced the triode device with about 0.9 MOhm of rhigh (Ut ln 8 / R, about 2%
+per mV), which held the nominal currents at every corner (57 nA at tt, 30 nA at ss_cold). Its
+start-up did not work yet: on the 1 ms ramp it ended at about 0.63 V, before the loop could run,
+and the reset released at 0.65 to 0.75 V on the leftover nanoamp of IB. That version was not
+installed. Two things carry over to the next attempt: the start-up must end only once the loop
+itself carries current, and the reset needs a pull-up on its first stage that holds while IB is
+small but not zero. The specification asks for a MOS-only bias, so a resistor in the loop is a
+change of plan in its own right.

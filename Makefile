@@ -1,0 +1,29 @@
+# UHF RFID power front end
+CONFIG := signoff/frontend.toml
+BENCH ?= carrier
+CORNER ?= tt
+
+.PHONY: all test carrier sim signoff pending clean
+
+all: test
+
+# efficiency and stress measurements
+test:
+	python3 -m pytest -q tests
+
+# the main job: carrier onset at 4.5 Vpp, typical corner
+carrier:
+	signoff sim $(CONFIG) carrier --corner tt
+
+# one bench at one corner, for example make sim BENCH=por CORNER=ss_cold
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

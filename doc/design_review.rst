@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan of the front end was reviewed before any design work, by reading, against the
+specification and the kit's files. The table keeps each finding with the case that showed it, how
+much it mattered, what was done and what in this project covers it. Severity is *blocks* (a row or
+a check could not be judged or met as planned), *margin* (a row could be lost) or *cosmetic*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The limiter loop at 6 Vpp at tt, ss_cold and sf_hot: the bridge holds VDD below the knee, so
+       the loop gain never reaches 0 dB and there is no margin to measure.
+     - blocks
+     - The loop bench feeds the limiter through 2.2 kOhm, biases it at 0.2 mA at every corner and
+       prints the DC loop gain beside the margin.
+     - row limiter_pm (bench loop). The first-cut limiter reaches 0.2 mA only at 3.7 to 4.3 V, so
+       its gain stays below 0 dB there too and the bench prints 180 degrees with the gain.
+   * - R2
+     - The limiter mismatch run at tt tests no threshold, because the limiter is idle there.
+     - blocks
+     - Both mismatch rows run at ff_hot. The knee's spread over mismatch is a DC run of its own.
+     - rows vmax_mc and vpair_mc; bench knee with --samples
+   * - R3
+     - clamp_off as a current reads the clamp's drain capacitance, and devices can't be probed after
+       extraction.
+     - blocks
+     - The figure is the peak voltage of the clamp's gate net, named gate, probed by name.
+     - row clamp_off (bench carrier)
+   * - R4
+     - An rhigh RC detector at ss_cold lags 0.4 to 0.8 V at onset, and one RC can't both stay off
+       at onset and hold the clamp through an HBM pulse.
+     - blocks
+     - A 72 ns rppd detector followed by an on-timer of about 1 us.
+     - row clamp_off; bench clamp (esd_on_us, esd_vdd_max_v)
+   * - R5
+     - A dead start-up settles at once to zero current and reads as started.
+     - blocks
+     - The target is the same bias started from its operating point, and a bias that never gets
+       there reads the run's length.
+     - row bias_start and the fault bias_startup_gate
+   * - R6
+     - Leaving one contact of MN2's source out of the layout changes no net.
+     - blocks
+     - The layout fault leaves out the Metal1 strap of one MN2 source finger.
+     - not built yet (layout), listed in signoff/pending
+   * - R7
+     - MP1's gate tied to its source costs only 50 to 110 mV and can't move the model.
+     - blocks
+     - The circuit fault exchanges the limiter divider's resistors.
+     - the fault limiter_divider_swap on row supply; the model's part is not built yet
+   * - R8
+     - iq with the 45 kOhm logic load reads 33 uA.
+     - blocks
+     - The iq bench has no logic load and reads the supply source alone.
+     - row iq (bench iq)
+   * - R9
+     - Headroom at ss_cold and 4.5 Vpp with 0.45 pF on each pin.
+     - margin
+     - MP sized by a sweep at ss_cold; 0.1 pF of pad in the fixture.
+     - rows supply and job at ss_cold; the sweep in doc/notes/bridge.rst
+   * - R10
+     - One 82 by 82 um cap_cmim breaks rule MIM.g.
+     - blocks
+     - C1 is two 58 by 58 um devices.
+     - cells/bridge.sp; DRC of the bridge when it is drawn
+   * - R11
+     - MN1 and MN2 see about 3 V on their gates, rated only for L of 0.6 um (NMOS) and 0.5 um
+       (PMOS).
+     - margin
+     - Gates that can see more than 2.5 V use those lengths.
+     - row vpair; the device table in doc/notes/bridge.rst
+   * - R12
+     - At 1/50 of the period a simulated us is about 46,000 points, so long RF benches overrun CI.
+     - margin
+     - carrier runs 4 us and overdrive 2 us, and the CPU per point is measured.
+     - doc/notes/simulation.rst; CI's own time
+   * - R13
+     - The switched wells do not keep the MP junctions within 0.3 V of forward bias.
+     - cosmetic
+     - The claim is dropped. The share of rectified current through the up diodes and MP junctions
+       is to be measured instead.
+     - not built yet, listed in signoff/pending (diode_share)
+   * - F1
+     - After a data pulse the carrier returns at once: VDD rises about 1 V in 10 ns, a plain RC
+       trigger fires, and its on-timer holds VDD down and fires again.
+     - blocks
+     - The rail clamp fires only while VDD is also above about 3 V (3.1 V at ff_hot, 3.7 V at
+       ss_cold in the clamp bench).
+     - bench clamp (return_gate_v, 0.10 to 0.14 V); a whole front-end run with a 2 us gap is not
+       built yet, listed in signoff/pending (gap)
+   * - F2
+     - At 6 Vpp the logic may draw nothing (reset held, EN low), so rows with 45 kOhm always
+       connected pass with a dead limiter.
+     - margin
+     - The overdrive rows are run without the logic load too. The bridge alone reached 2.18 to
+       2.27 V without a load at tt, ff_hot and sf_hot (3 us onset, plain ngspice), and the
+       first-cut limiter is a soft clamp that does little there.
+     - rows vmax_open and vpair_open; the mismatch run at sf_hot without load is not built yet
+       (listed)
+   * - F3
+     - Current that the up diodes and MP's source-to-well junctions send into the substrate counts
+       as supply current in ngspice, and nothing holds it to 10%.
+     - margin
+     - A figure of that share at every corner, held to 10%.
+     - not built yet, listed in signoff/pending (diode_share)
+   * - F4
+     - No configuration holds the main rows on the extracted core, so a schematic pass at ss_cold
+       could hide a miss of 30 mV after extraction.
+     - blocks
+     - The assembled core's configuration of kind analog will carry every row not marked schematic,
+       at every corner and mismatch run of the limits, on the core's extracted netlist.
+     - not built yet (layout), listed in signoff/pending (core_layout)
