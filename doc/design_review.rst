@@ -65,7 +65,7 @@ a check could not be judged or met as planned), *margin* (a row could be lost) o
      - Headroom at ss_cold and 4.5 Vpp with 0.45 pF on each pin.
      - margin
      - MP sized by a sweep at ss_cold; 0.1 pF of pad in the fixture.
-     - rows supply and job at ss_cold; the sweep in doc/notes/bridge.rst
+     - rows supply and job at ss_cold; the width sweep in the bridge notes
    * - R10
      - One 82 by 82 um cap_cmim breaks rule MIM.g.
      - blocks
@@ -76,12 +76,12 @@ a check could not be judged or met as planned), *margin* (a row could be lost) o
        (PMOS).
      - margin
      - Gates that can see more than 2.5 V use those lengths.
-     - row vpair; the device table in doc/notes/bridge.rst
+     - row vpair; the device table in the bridge notes
    * - R12
      - At 1/50 of the period a simulated us is about 46,000 points, so long RF benches overrun CI.
      - margin
      - carrier runs 4 us and overdrive 2 us, and the CPU per point is measured.
-     - doc/notes/simulation.rst; CI's own time
+     - the simulation notes; CI's own time
    * - R13
      - The switched wells do not keep the MP junctions within 0.3 V of forward bias.
      - cosmetic
