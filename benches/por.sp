@@ -13,7 +13,7 @@ xloadp logic POR_N VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 xloadn logic POR_N 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 .control
-tran 0.5u 2m 0 20n
+tran 0.5u 2m 0 5n
 
 * POR_N against half the supply
 let level = v(POR_N) - 0.5*v(VDD)

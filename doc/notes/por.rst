@@ -93,7 +93,8 @@ Testbench step
 With the hysteresis switch on the wrong phase the reset forms a ring around the comparator and
 oscillates near 0.86 V. The first testbench had nothing on VDD but the 1 kOhm feed and let ngspice
 take 0.5 us steps, and that run stopped with "timestep too small", which reads as no value rather
-than a failed row. The testbench now carries the front end's 10 pF on VDD and a 20 ns step limit.
-The faulty reset then runs through and reads -98 mV of hysteresis at tt, and the correct one still
+than a failed row. The testbench now carries the front end's 10 pF on VDD and a 5 ns step limit.
+With 20 ns the faulty reset ran through at tt (-98 mV of hysteresis) but still stopped at
+ff_hot. With 5 ns it reads -508 mV at ff_hot, and the correct one still
 releases at 0.956 V with 120 mV of hysteresis. With the 10 pF but the old 0.5 us step even the
 correct reset stopped at its release, so the step limit is what matters.
