@@ -17,6 +17,9 @@ if por_n_v > 0.5*vdd_v
 end
 
 * start-up
+* A failed measure leaves these at zero rather than undefined.
+let t1v1 = 0
+let release = 0
 let t1v1_us = 4
 meas tran t1v1 when v(vdd)=1.1 rise=1
 if t1v1 > 0

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan of the front end was reviewed before any design work, by reading, against the
-specification and the kit's files. The table keeps each finding with the case that showed it, how
-much it mattered, what was done and what in this project covers it. Severity is *blocks* (a row or
+Before any design work the plan of the front end was checked by reading, against the
+specification and the kit's files, and a second reading added the cases F1 to F4. The table keeps
+each finding with the case that showed it, how much it mattered, what was done and what in this
+project covers it. Severity is *blocks* (a row or
 a check could not be judged or met as planned), *margin* (a row could be lost) or *cosmetic*.
 
 .. list-table::

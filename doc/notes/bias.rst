@@ -71,7 +71,7 @@ On a slow falling supply the loop keeps running down to 0.8 V at tt, ff_hot and 
 current it gets at its own release level, so this does not move the release, but it does not meet
 the tighter reading of "IB within 10%".
 
-Open issues
+Open points
 -----------
 
 The loop is not robust to mismatch. In a fixed-seed mismatch run of the reset testbench at tt

@@ -127,8 +127,8 @@ Where the loop gain is below 0 dB at DC it never crosses 0 dB, and the testbench
      - 180
 
 The loop gain at 0.2 mA stays below unity at every corner, because the tap ratio of 1/5 and the
-2.1 kOhm on VDD leave little of the shunt's transconductance. We checked the crossing branch of
-the testbench once by hand at ff_hot with 22 kOhm in place of 2.2 kOhm in a copy of the deck: it
+2.1 kOhm on VDD leave little of the shunt's transconductance. We ran the crossing branch of
+the testbench once at ff_hot with 22 kOhm in place of 2.2 kOhm in a copy of the deck: it
 gave 6.7 dB at DC and a margin of 88 degrees. Note that 0.2 mA is reached only at 3.7 to 4.3 V
 of supply, above the operating range, so the row describes a bias point that this limiter never
 meets in use.
@@ -138,10 +138,11 @@ Planted fault
 
 The fault ``limiter_divider_swap`` connects the divider upside down, which exchanges its two
 resistors and puts 4/5 of VDD on the gate. In a copy of the project with the patch applied, the
-testbench ``knee`` gives a knee of 0.70 V at tt and 0.55 V at ff_hot, and about 1.9 mA at 1.9 V. The
-carrier testbench of the whole front end was not run with the fault.
+testbench ``knee`` gives a knee of 0.70 V at tt and 0.55 V at ff_hot, and about 1.9 mA at 1.9 V. In the
+whole front end's carrier testbench at tt the fault holds VDD at 1.01 V, the reset never releases
+and job_tt reads 0 V.
 
-Open issue at 6 Vpp
+Open point at 6 Vpp
 -------------------
 
 The limiter meets the 2 uA budget at 1.9 V (ff_hot) but sinks only a few uA at 2.4 V, far from the
@@ -154,9 +155,11 @@ V is about 2 uA at tt and sf_hot and about 10 uA at ff_hot. Sized instead for 0.
 the shunt would draw at least 130 uA (over the ratios tried) at 1.9 V at ff_hot, three times the
 logic load.
 
-With the 45 kOhm load the bridge alone is expected to hold VDD at 2.0 to 2.3 V at 6 Vpp, so the
-limiter is not needed for the 2.5 V limit there. Without the load, the expected 2.6 V at sf_hot
-behind 2.2 kOhm would need about 45 uA at 2.5 V, which this limiter does not give. A sharper
+With the 45 kOhm load the whole front end reached 1.87 V at 6 Vpp at tt (overdrive testbench,
+schematic), so the limiter is not needed for the 2.5 V limit there. Without the load the plan
+expected 2.6 V at sf_hot, which would need about 45 uA at 2.5 V. The whole front end without the
+load reached 2.15 V at sf_hot within the 2 us of the overdrive testbench (schematic), so the
+narrow bridge keeps VDD under the limit there too, and this limiter is not what holds it. A sharper
 clamp needs a reference or gain stage ahead of the shunt, which would also change the loop.
 
 Design failures

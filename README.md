@@ -35,28 +35,34 @@ rather than two.
 ## Results
 
 Every figure below is from the schematic (sg13_hv transistors and the PDK's passives, with the top
-level's estimated wire loads), simulated by `signoff sim signoff/frontend.toml BENCH --corner C`.
+level's estimated wire loads). The reset, bias, iq and mismatch figures come from CI's `signoff
+run signoff/frontend.toml`; the carrier, overdrive and loop figures come from CI's stand-in runs,
+`signoff sim signoff/frontend.toml carrier overdrive loop --corner C`, one corner at a time.
 Nothing has been drawn or extracted yet, and no figure comes from a model.
 
-| figure | limit | tt | ss_cold | run |
-|---|---|---|---|---|
-| supply at 4.5 Vpp, reset released (V) | at least 1.2 | 1.314 | 1.248 | carrier |
-| efficiency at 4.5 Vpp (%) | at least 25 | 31.3 | 28.8 | carrier |
-| time to 1.1 V after onset (us) | at most 2 | 1.14 | 1.19 | carrier |
-| reset release after onset (us) | | 2.11 | 2.40 | carrier |
-| rail clamp gate peak during onset (V) | at most 0.3 | 0.003 | 0.003 | carrier |
-| highest supply at 6 Vpp (V) | at most 2.5 | 1.873 | | overdrive |
-| largest terminal pair at 6 Vpp (V) | at most 3.3 | 2.878 | | overdrive |
-| supply at 3.5 Vpp (V), stretch | at least 1.0 | 0.943 | | weak |
-| quiescent current at 1.5 V (uA) | at most 3 | 1.09 | | iq |
-| reset release on a slow ramp (V) | 0.85 to 1.1 | 0.956 | 0.991 | por |
-| reset hysteresis (mV) | at least 50 | 120 | 126 | por |
-| bias start-up (us) | at most 10 | 4.33 | 5.35 | bias |
+| figure | limit | tt | ss_cold | ff_hot | sf_hot | bench |
+|---|---|---|---|---|---|---|
+| supply at 4.5 Vpp, reset released (V) | at least 1.2 | 1.314 | 1.248 | 1.380 | 1.366 | carrier |
+| efficiency at 4.5 Vpp (%) | at least 25 | 31.3 | 28.8 | 33.4 | 35.5 | carrier |
+| time to 1.1 V after onset (us) | at most 2 | 1.14 | 1.19 | 1.09 | 1.11 | carrier |
+| reset release after onset (us) | | 2.11 | 2.40 | 1.93 | 2.22 | carrier |
+| rail clamp gate peak from onset (V) | at most 0.3 | 0.003 | 0.003 | 0.002 | 0.003 | carrier |
+| highest supply at 6 Vpp (V) | at most 2.5 | 1.873 | 1.810 | 1.936 | 1.921 | overdrive |
+| the same without logic load (V) | at most 2.5 | 2.089 | 2.014 | 2.137 | 2.152 | overdrive |
+| largest terminal pair at 6 Vpp (V) | at most 3.3 | 2.878 | 2.871 | 2.882 | 2.889 | overdrive |
+| the same without logic load (V) | at most 3.3 | 2.910 | 2.903 | 2.909 | 2.920 | overdrive |
+| reset release on a slow ramp (V) | 0.85 to 1.1 | 0.956 | 0.991 | 0.933 | 1.003 | por |
+| reset hysteresis (mV) | at least 50 | 120 | 127 | 119 | 128 | por |
+| bias start-up (us) | at most 10 | 4.33 | 5.35 | 3.12 | 3.49 | bias |
+| limiter loop phase margin (deg) | at least 45 | 180 | 180 | 180 | 180 | loop |
+| quiescent current at 1.5 V (uA) | at most 3 | 1.09 | | | | iq |
+| supply at 3.5 Vpp (V), stretch | at least 1.0 | 0.943 | | | | weak |
 
-The reset and bias figures at ss_cold were taken on the first cut of those blocks; CI's run of
-`signoff run` prints every row at all four corners (tt, ss_cold, ff_hot, sf_hot) and the mismatch
-runs. Rows not met yet, and every part not built yet, are listed with their reasons in
-signoff/pending. The reset's mismatch rows are among them.
+The limiter's loop gain stays below 0 dB at its 0.2 mA bias point (-4.3 to -6.7 dB), so the
+margin reads 180 degrees. Over 20 mismatch samples at ff_hot the highest supply at 6 Vpp stays
+within 1.932 to 1.939 V and the largest pair within 2.881 to 2.883 V. Over 30 mismatch samples at
+tt the reset releases anywhere from 0.67 to 1.37 V, which misses the specification; that row and
+every part not built yet are listed with their reasons in signoff/pending.
 
 ## Getting started
 
@@ -77,6 +83,12 @@ signoff/frontend.toml` simulates every row of the specification at every corner 
 plants the faults in tests/faults in a copy and checks that each is caught. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which is not a sign-off.
+
+`signoff run` refuses the rows whose benches make their own supply from the carrier (carrier,
+overdrive and loop), because those decks never use the corner's vdd and the locked rows carry no
+reason that says so. Those rows stand in signoff/pending with a reason starting 'tool:', and CI
+runs the same benches through `signoff sim`, one corner at a time, as a stand-in that fails CI on
+any missed row.
 
 ## Layout of the repository
 
