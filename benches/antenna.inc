@@ -1,10 +1,12 @@
 * antenna fixture around the whole front end
 * Needs vpp, rlogic and tramp. The EMF is floating, behind 100 Ohm in each lead, with 0.1 pF of
-* pad on each pin; its envelope rises linearly from zero over tramp.
+* pad on each pin; its envelope rises linearly from zero over tramp. A bench may cut the carrier
+* from gap_from to gap_to; the defaults lie past the end of every bench.
 .include cells/frontend.sp
-.param fc=915e6
+.param fc=915e6 gap_from=1 gap_to=1
 
-bemf emf1 emf2 v = 0.5*vpp*min(time/tramp, 1)*sin(2*pi*fc*time)
+bemf emf1 emf2 v = 0.5*vpp*min(time/tramp, 1)*(1 - (time > gap_from)*(time < gap_to))
++ *sin(2*pi*fc*time)
 vsense emf1 source1 0
 rsource1 source1 rf1 100
 rsource2 emf2 rf2 100

@@ -95,8 +95,9 @@ a check could not be judged or met as planned), *margin* (a row could be lost) o
      - blocks
      - The rail clamp fires only while VDD is also above about 3 V (3.1 V at ff_hot, 3.7 V at
        ss_cold in the clamp bench).
-     - bench clamp (return_gate_v, 0.10 to 0.14 V); a whole front-end run with a 2 us gap is not
-       built yet, listed in signoff/pending (gap)
+     - bench clamp (return_gate_v, 0.10 to 0.14 V); bench gap, the whole front end in steady
+       state with a 2 us carrier gap and an abrupt return, rows gap_clamp (4.5 Vpp) and
+       gap_clamp_6 (6 Vpp), clamp gate at most 0.3 V at every corner
    * - F2
      - At 6 Vpp the logic may draw nothing (reset held, EN low), so rows with 45 kOhm always
        connected pass with a dead limiter.
@@ -104,14 +105,19 @@ a check could not be judged or met as planned), *margin* (a row could be lost) o
      - The overdrive rows are run without the logic load too. The bridge alone reached 2.18 to
        2.27 V without a load at tt, ff_hot and sf_hot (3 us onset, plain ngspice), and the
        first-cut limiter is a soft clamp that does little there.
-     - rows vmax_open and vpair_open; the mismatch run at sf_hot without load is not built yet
-       (listed)
+     - rows vmax_open and vpair_open at every corner, and vmax_open_mc and vpair_open_mc over 20
+       mismatch samples at sf_hot
    * - F3
      - Current that the up diodes and MP's source-to-well junctions send into the substrate counts
        as supply current in ngspice, and nothing holds it to 10%.
      - margin
-     - A figure of that share at every corner, held to 10%.
-     - not built yet, listed in signoff/pending (diode_share)
+     - The carrier bench prints the forward DC current of the up diodes and of the pin-side
+       junctions in the MP wells against the logic current: at most 0.002% at the four corners.
+       At -40 C the pin's 0.71 V rise over VDD barely opens a junction. The schematic has no
+       well-to-substrate capacitance; a study with 0.15 pF a well kept the share under 0.0001%
+       at ss_cold.
+     - row diode_share at every corner; on the extracted core with the core's configuration
+       (core_layout, listed)
    * - F4
      - No configuration holds the main rows on the extracted core, so a schematic pass at ss_cold
        could hide a miss of 30 mV after extraction.

@@ -87,6 +87,65 @@ We kept 200 and 4 um. The supply at ss_cold is held by MP's threshold far more t
 width, and the loss grows with the NMOS width far faster than the supply does. With 0.03 V of
 extraction loss budgeted, 1.25 V at ss_cold leaves about 20 mV.
 
+Substrate share
+---------------
+
+On silicon the forward current of a p+ junction in an n-well is partly collected by the substrate
+through the parasitic vertical PNP, so current through the up clamp diodes and through the
+pin-side junctions in the MP wells may never reach VDD, though ngspice delivers it there. The
+carrier bench therefore prints diode_share_pct: the forward DC current of the up diodes and of
+the source junctions of MP and of the pin-side well switch, averaged over the same 200 periods as
+the supply, against the logic load's current. The row diode_share holds it to 10% at every corner.
+
+.. list-table:: Share at 4.5 Vpp, schematic, signoff sim carrier at one corner each
+   :header-rows: 1
+
+   * - corner
+     - supply (V)
+     - share (%)
+   * - tt
+     - 1.314
+     - 0.0004
+   * - ss_cold
+     - 1.248
+     - 0.00007
+   * - ff_hot
+     - 1.380
+     - 0.001
+   * - sf_hot
+     - 1.366
+     - 0.002
+
+The pin peaks about 0.71 V above VDD at ss_cold. At -40 C the kit's dpantenna model passes about
+1 nA at that forward voltage in a 2 by 2 um diode, and MP1's source junction passed 7e-17 A on
+average in the same run (a plain ngspice copy of the signoff deck with the parts printed apart).
+
+The schematic holds no capacitance from the n-wells to the substrate: the kit's MOS model does
+not carry it. A study copy with 0.15 pF from each well to VSS (an estimate for 200 um of PMOS in
+one well) gave 1.295 V of supply and a share of 0.000008% at ss_cold. The well then lags the
+pin a little, which lowers MP's threshold through forward body bias without letting the
+junction conduct. The extracted core will carry the drawn wells; the share is judged again on it.
+
+A first share figure of 37%
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**A share of 37% that was charging current.** The first version of the figure summed the
+positive part of each diode's ``id``. In a transient run ngspice's diode ``id`` includes the
+junction's charging current (``capcur``), so the up diodes, though never forward-biased enough to
+conduct, showed 5 uA each at ss_cold. A two-diode probe deck (one reverse-biased by a sine, one at
+0.7 V DC) showed ``id`` equal to ``capcur`` on the first. The bench now subtracts ``capcur``; PSP's
+``ijs`` is the DC junction current alone (7e-17 A on MP1 in the same run).
+
+Open points
+-----------
+
+* A study copy with both MP wells tied to VDD (well switches left idle) gave 1.421 V and 34.8% at
+  tt, against 1.314 V and 31.3%, with a share of 0.0003% (signoff sim carrier at tt). MP's source
+  junction is then forward-biased by up to the pin's rise over VDD, which lowers its threshold;
+  the junction itself passed 1e-10 A on average. The plan's switched wells were kept for now.
+  Tying the wells to VDD is the first candidate when the bridge is next sized, with the share
+  row judging it at every corner and at 6 Vpp.
+
 Failures
 --------
 

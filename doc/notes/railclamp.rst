@@ -51,6 +51,12 @@ its own well) before it lifts ``trig`` across 50 kOhm of rhigh. The timer device
 against the timer keeper once ``trig`` is near an NMOS threshold. Because the stack is in series
 with ``xp1``, it carries no current while the detector is quiet.
 
+The whole front end was run the same way on the bench ``gap``: from 1.3 V in steady state the
+carrier stops for 2 us, VDD falls to 0.03 to 0.08 V through the logic load, and the carrier
+returns at full amplitude at once. The clamp gate peaked at 0.037 to 0.041 V at 4.5 Vpp and 0.074
+to 0.077 V at 6 Vpp over the four corners (``signoff sim signoff/frontend.toml gap``, schematic,
+one corner a run), against 0.3 V in the rows gap_clamp and gap_clamp_6.
+
 We measured the threshold with a 10 ns step of the supply to a fixed level through 10 Ohm, one
 level at a time, and counted the clamp as fired when its gate passed 1 V.
 

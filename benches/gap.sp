@@ -1,0 +1,23 @@
+carrier gap and abrupt return into the logic load
+
+* The front end starts in steady state: VDD is set to 1.3 V and the carrier is on at full
+* amplitude. The carrier stops for 2 us, so VDD falls to a few mV through 45 kOhm and 10 pF, and
+* then returns at full amplitude at once, which lifts VDD about 1 V in some 10 ns. Both edges fall
+* on whole carrier periods, so the EMF itself stays continuous.
+.param vpp=4.5 tramp=1p rlogic=45k
+.include benches/antenna.inc
+* after the fixture, whose own gap lies past the end
+.param gap_from={458/915e6} gap_to={2288/915e6}
+.ic v(vdd)=1.3
+
+.control
+save v(vdd) v(por_n) v(xdut.xrc.gate)
+tran 20p 3.5u 0 21.8p
+
+* the clamp gate from the return on
+meas tran clamp_gate_v max v(xdut.xrc.gate) from=2.5u to=3.5u
+meas tran low_v min v(vdd) from=0.5u to=2.5u
+meas tran return_vdd_v avg v(vdd) from=3.3u to=3.5u
+print clamp_gate_v low_v return_vdd_v
+.endc
+.end

@@ -37,8 +37,11 @@ rather than two.
 Every figure below is from the schematic (sg13_hv transistors and the PDK's passives, with the top
 level's estimated wire loads). The reset, bias, iq and mismatch figures come from CI's `signoff
 run signoff/frontend.toml`; the carrier, overdrive and loop figures come from CI's stand-in runs,
-`signoff sim signoff/frontend.toml carrier overdrive loop --corner C`, one corner at a time.
-Nothing has been drawn or extracted yet, and no figure comes from a model.
+`signoff sim signoff/frontend.toml carrier overdrive loop --corner C`, one corner at a time. The
+substrate share, the gap rows and the mismatch run without the logic load come from `signoff sim
+signoff/frontend.toml B --corner C` with B the bench named in the table, run while building them;
+CI's `signoff run` holds the same rows at every corner. Nothing has been drawn or extracted yet, and no
+figure comes from a model.
 
 | figure | limit | tt | ss_cold | ff_hot | sf_hot | bench |
 |---|---|---|---|---|---|---|
@@ -47,6 +50,9 @@ Nothing has been drawn or extracted yet, and no figure comes from a model.
 | time to 1.1 V after onset (us) | at most 2 | 1.14 | 1.19 | 1.09 | 1.11 | carrier |
 | reset release after onset (us) | | 2.11 | 2.40 | 1.93 | 2.22 | carrier |
 | rail clamp gate peak from onset (V) | at most 0.3 | 0.003 | 0.003 | 0.002 | 0.003 | carrier |
+| substrate share of the rectified current at 4.5 Vpp (%) | at most 10 | 0.0004 | 0.00007 | 0.001 | 0.002 | carrier |
+| rail clamp gate after a 2 us gap, 4.5 Vpp (V) | at most 0.3 | 0.039 | 0.037 | 0.041 | 0.039 | gap |
+| the same at 6 Vpp (V) | at most 0.3 | 0.075 | 0.075 | 0.077 | 0.074 | gap |
 | highest supply at 6 Vpp (V) | at most 2.5 | 1.873 | 1.810 | 1.936 | 1.921 | overdrive |
 | the same without logic load (V) | at most 2.5 | 2.089 | 2.014 | 2.137 | 2.152 | overdrive |
 | largest terminal pair at 6 Vpp (V) | at most 3.3 | 2.878 | 2.871 | 2.882 | 2.889 | overdrive |
@@ -60,7 +66,10 @@ Nothing has been drawn or extracted yet, and no figure comes from a model.
 
 The limiter's loop gain stays below 0 dB at its 0.2 mA bias point (-4.3 to -6.7 dB), so the
 margin reads 180 degrees. Over 20 mismatch samples at ff_hot the highest supply at 6 Vpp stays
-within 1.932 to 1.939 V and the largest pair within 2.881 to 2.883 V. Over 30 mismatch samples at
+within 1.932 to 1.939 V and the largest pair within 2.881 to 2.883 V. Without the logic load,
+over 20 samples at sf_hot, the supply stays within 2.141 to 2.164 V and the pair within 2.918 to
+2.921 V. The gap bench starts from 1.3 V, cuts the carrier for 2 us, in which VDD falls to 0.03 to
+0.08 V, and brings it back at full amplitude at once. Over 30 mismatch samples at
 tt the reset releases anywhere from 0.67 to 1.37 V, which misses the specification; that row and
 every part not built yet are listed with their reasons in signoff/pending.
 
