@@ -53,12 +53,12 @@ print ready_v vdd_v t1v1_us clamp_gate_v release_us
 * front end's own few uA, so this share reads slightly high.
 let ij1 = @n.xdut.xbr.xmp1.nsg13_hv_pmos[ijs] + @n.xdut.xbr.xmw1b.nsg13_hv_pmos[ijs]
 let ij2 = @n.xdut.xbr.xmp2.nsg13_hv_pmos[ijs] + @n.xdut.xbr.xmw2b.nsg13_hv_pmos[ijs]
-let id1 = @d.xdut.xpc1.xdup.d1[id] + @d.xdut.xpc1.xdup.d2[id] + @d.xdut.xpc1.xdup.d3[id]
-let cap1 = @d.xdut.xpc1.xdup.d1[capcur] + @d.xdut.xpc1.xdup.d2[capcur] + @d.xdut.xpc1.xdup.d3[capcur]
-let id1 = id1 - cap1
-let id2 = @d.xdut.xpc2.xdup.d1[id] + @d.xdut.xpc2.xdup.d2[id] + @d.xdut.xpc2.xdup.d3[id]
-let cap2 = @d.xdut.xpc2.xdup.d1[capcur] + @d.xdut.xpc2.xdup.d2[capcur] + @d.xdut.xpc2.xdup.d3[capcur]
-let id2 = id2 - cap2
+let itotal1 = @d.xdut.xpc1.xdup.d1[id] + @d.xdut.xpc1.xdup.d2[id] + @d.xdut.xpc1.xdup.d3[id]
+let icharge1 = @d.xdut.xpc1.xdup.d1[capcur] + @d.xdut.xpc1.xdup.d2[capcur] + @d.xdut.xpc1.xdup.d3[capcur]
+let id1 = itotal1 - icharge1
+let itotal2 = @d.xdut.xpc2.xdup.d1[id] + @d.xdut.xpc2.xdup.d2[id] + @d.xdut.xpc2.xdup.d3[id]
+let icharge2 = @d.xdut.xpc2.xdup.d1[capcur] + @d.xdut.xpc2.xdup.d2[capcur] + @d.xdut.xpc2.xdup.d3[capcur]
+let id2 = itotal2 - icharge2
 let isubstrate = ij1*pos(ij1) + ij2*pos(ij2) + id1*pos(id1) + id2*pos(id2)
 meas tran isubstrate_a avg isubstrate from=(4u-window) to=4u
 let diode_share_pct = 100*isubstrate_a*@rlogic[resistance]/vdd_v

@@ -1,9 +1,9 @@
 carrier gap and abrupt return into the logic load
 
 * The front end starts in steady state: VDD is set to 1.3 V and the carrier is on at full
-* amplitude. The carrier stops for 2 us, so VDD falls to a few mV through 45 kOhm and 10 pF, and
-* then returns at full amplitude at once, which lifts VDD about 1 V in some 10 ns. Both edges fall
-* on whole carrier periods, so the EMF itself stays continuous.
+* amplitude. The carrier stops for 2 us, so VDD falls through 45 kOhm and 10 pF to some tens of
+* mV, and then returns at full amplitude at once, the fastest rise of VDD that the carrier can
+* give. Both edges fall on whole carrier periods, so the EMF itself stays continuous.
 .param vpp=4.5 tramp=1p rlogic=45k
 .include benches/antenna.inc
 * after the fixture, whose own gap lies past the end

@@ -103,8 +103,8 @@ a check could not be judged or met as planned), *margin* (a row could be lost) o
        connected pass with a dead limiter.
      - margin
      - The overdrive rows are run without the logic load too. The bridge alone reached 2.18 to
-       2.27 V without a load at tt, ff_hot and sf_hot (3 us onset, plain ngspice), and the
-       first-cut limiter is a soft clamp that does little there.
+       2.27 V without a load at tt, ff_hot and sf_hot (schematic, 3 us onset, plain ngspice),
+       and the first-cut limiter is a soft clamp that does little there.
      - rows vmax_open and vpair_open at every corner, and vmax_open_mc and vpair_open_mc over 20
        mismatch samples at sf_hot
    * - F3
@@ -112,7 +112,8 @@ a check could not be judged or met as planned), *margin* (a row could be lost) o
        as supply current in ngspice, and nothing holds it to 10%.
      - margin
      - The carrier bench prints the forward DC current of the up diodes and of the pin-side
-       junctions in the MP wells against the logic current: at most 0.002% at the four corners.
+       junctions in the MP wells against the logic current: at most 0.002% at the four corners
+       (schematic, signoff sim carrier at one corner a run).
        At -40 C the pin's 0.71 V rise over VDD barely opens a junction. The schematic has no
        well-to-substrate capacitance; a study with 0.15 pF a well kept the share under 0.0001%
        at ss_cold.

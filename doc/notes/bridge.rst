@@ -122,7 +122,8 @@ average in the same run (a plain ngspice copy of the signoff deck with the parts
 
 The schematic holds no capacitance from the n-wells to the substrate: the kit's MOS model does
 not carry it. A study copy with 0.15 pF from each well to VSS (an estimate for 200 um of PMOS in
-one well) gave 1.295 V of supply and a share of 0.000008% at ss_cold. The well then lags the
+one well) gave 1.295 V of supply and a share of 0.000008% at ss_cold (schematic with the two
+capacitors added, signoff sim carrier at ss_cold on the copy). The well then lags the
 pin a little, which lowers MP's threshold through forward body bias without letting the
 junction conduct. The extracted core will carry the drawn wells; the share is judged again on it.
 
@@ -140,7 +141,8 @@ Open points
 -----------
 
 * A study copy with both MP wells tied to VDD (well switches left idle) gave 1.421 V and 34.8% at
-  tt, against 1.314 V and 31.3%, with a share of 0.0003% (signoff sim carrier at tt). MP's source
+  tt, against 1.314 V and 31.3%, with a share of 0.0003% (schematic of the copy, signoff sim
+  carrier at tt). MP's source
   junction is then forward-biased by up to the pin's rise over VDD, which lowers its threshold;
   the junction itself passed 1e-10 A on average. The plan's switched wells were kept for now.
   Tying the wells to VDD is the first candidate when the bridge is next sized, with the share
