@@ -3,7 +3,9 @@ CONFIG := signoff/frontend.toml
 BENCH ?= carrier
 CORNER ?= tt
 
-.PHONY: all test carrier sim signoff pending clean
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all test carrier sim signoff pending layout clean
 
 all: test
 
@@ -18,6 +20,10 @@ carrier:
 # one bench at one corner, for example make sim BENCH=por CORNER=ss_cold
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# every drawn cell into build/gds, or CELLS="bridge pinclamp"
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/build.py
 
 signoff:
 	signoff run $(CONFIG)

@@ -1,0 +1,68 @@
+# Drawing primitives shared by the cell scripts: kit PCells, boxes, via stacks and port labels.
+# Coordinates are in um.
+import pya
+
+DBU = 0.001
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+
+def um(value):
+    return int(round(value / DBU))
+
+
+class Canvas:
+    """One top cell in a fresh layout of the sg13g2 technology."""
+
+    def __init__(self, name, layout=None):
+        self.layout = layout or pya.Layout()
+        self.layout.dbu = DBU
+        self.layout.technology_name = "sg13g2"
+        self.cell = self.layout.create_cell(name)
+
+    def layer(self, name, purpose=0):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, purpose if purpose else datatype)
+
+    def pcell(self, name, **params):
+        """A kit device from SG13_dev; give sizes as strings, for example w='4u'.
+
+        A PCell whose code fails still returns a cell, empty, and KLayout goes on, so an empty
+        one stops the build here."""
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        if cell is None or cell.bbox().empty():
+            raise RuntimeError(f"PCell {name} {params} drew nothing")
+        return cell
+
+    def place(self, cell, x=0.0, y=0.0, rotation=0, mirror=False):
+        """Instance of cell with its origin at (x, y); returns its bounding box in um."""
+        trans = pya.Trans(rotation, mirror, um(x), um(y))
+        self.cell.insert(pya.CellInstArray(cell.cell_index(), trans))
+        return cell.dbbox().transformed(pya.DCplxTrans(trans.to_dtype(DBU)))
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.layer(layer)).insert(
+            pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+    def via(self, bottom, top, x1, y1, x2, y2):
+        """Kit via stack filling the box from metal bottom up to metal top."""
+        columns = max(1, int((abs(x2 - x1) - 0.1) / 0.5))
+        rows = max(1, int((abs(y2 - y1) - 0.1) / 0.5))
+        stack = self.pcell("via_stack", b_layer=bottom, t_layer=top,
+                           vn_columns=columns, vn_rows=rows)
+        box = stack.dbbox()
+        return self.place(stack, (x1 + x2) / 2 - box.center().x, (y1 + y2) / 2 - box.center().y)
+
+    def label(self, layer, text, x, y):
+        """Port label on the metal's text purpose, in the top cell."""
+        self.cell.shapes(self.layer(layer, 25)).insert(pya.Text(text, pya.Trans(um(x), um(y))))
+
+    def write(self, path):
+        self.layout.write(path)
