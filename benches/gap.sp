@@ -7,17 +7,17 @@ carrier gap and abrupt return into the logic load
 .param vpp=4.5 tramp=1p rlogic=45k
 .include benches/antenna.inc
 * after the fixture, whose own gap lies past the end
-.param gap_from={458/915e6} gap_to={2288/915e6}
+.param gap_from={92/915e6} gap_to={1922/915e6}
 .ic v(vdd)=1.3
 
 .control
 save v(vdd) v(por_n) v(xdut.xrc.gate)
-tran 20p 3.5u 0 21.8p
+tran 20p 2.7u 0 21.8p
 
 * the clamp gate from the return on
-meas tran clamp_gate_v max v(xdut.xrc.gate) from=2.5u to=3.5u
-meas tran low_v min v(vdd) from=0.5u to=2.5u
-meas tran return_vdd_v avg v(vdd) from=3.3u to=3.5u
+meas tran clamp_gate_v max v(xdut.xrc.gate) from=2.1u to=2.7u
+meas tran low_v min v(vdd) from=0.1u to=2.1u
+meas tran return_vdd_v avg v(vdd) from=2.5u to=2.7u
 print clamp_gate_v low_v return_vdd_v
 .endc
 .end

@@ -1,0 +1,35 @@
+settled supply at 6 Vpp, without the logic load and with EN low
+
+* With EN low the bias and the reset draw nothing, so the supply settles at its highest. The
+* supply starts at 2.0 V, below its settled level at every corner, with the carrier on at full
+* amplitude. Near the top the bridge conducts only at the carrier peaks, so the last tens of mV
+* take about a microsecond.
+.param vpp=6 tramp=1p rlogic=1e9 enable=0 vstart=2.0 tstop=1.5u
+.csparam tstop={tstop}
+.include benches/antenna.inc
+.ic v(vdd)={vstart}
+
+.control
+save v(rf1) v(rf2) v(vdd) v(xdut.xbr.well1) v(xdut.xbr.well2)
+tran 20p $&tstop 0 21.8p
+
+* last 100 carrier periods
+let period = 1/915e6
+let from = tstop - 100*period
+meas tran vdd_max_v max v(vdd) from=from to=tstop
+meas tran vdd_early avg v(vdd) from=tstop-400*period to=tstop-300*period
+meas tran vdd_late avg v(vdd) from=tstop-100*period to=tstop
+let slope_mv_us = 1e3*(vdd_late - vdd_early)/(300*period*1e6)
+print vdd_max_v slope_mv_us
+
+* pins, wells and VDD for the terminal-pair figure
+let pin1 = v(rf1)
+let pin2 = v(rf2)
+let supply = v(vdd)
+let well1 = v(xdut.xbr.well1)
+let well2 = v(xdut.xbr.well2)
+set wr_singlescale
+set wr_vecnames
+wrdata stress.dat pin1 pin2 supply well1 well2
+.endc
+.end
