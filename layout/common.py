@@ -66,3 +66,51 @@ class Canvas:
 
     def write(self, path):
         self.layout.write(path)
+
+
+def drawn_boxes(canvas, cell, layer):
+    """Boxes of one layer in a cell, in um, sorted left to right."""
+    boxes = [shape.dbbox() for shape in cell.shapes(canvas.layer(layer)).each()]
+    return sorted(boxes, key=lambda box: (box.left, box.bottom))
+
+
+class Transistor:
+    """A placed kit MOS whose gates are joined by a contacted poly strap.
+
+    strips are the source and drain Metal1 strips left to right (source first), gate is the
+    strap's Metal1 box and active the channel's Activ, all as (x1, y1, x2, y2) in um."""
+
+    STRAP = 0.4
+
+    def __init__(self, canvas, device, x, y, gate_side="bottom", **params):
+        cell = canvas.pcell(device, **params)
+        canvas.place(cell, x, y)
+
+        def moved(box):
+            return (box.left + x, box.bottom + y, box.right + x, box.top + y)
+
+        self.strips = [moved(box) for box in drawn_boxes(canvas, cell, "Metal1")]
+        gates = [moved(box) for box in drawn_boxes(canvas, cell, "GatPoly")]
+        self.active = moved(max(drawn_boxes(canvas, cell, "Activ"), key=lambda box: box.area()))
+
+        # poly strap across the gate ends, contacted along its length
+        left, right = gates[0][0], gates[-1][2]
+        if gate_side == "top":
+            edge = gates[0][3]
+            bottom, top = edge, edge + self.STRAP
+        else:
+            edge = gates[0][1]
+            bottom, top = edge - self.STRAP, edge
+        canvas.box("GatPoly", left, bottom, right, top)
+        middle = (bottom + top) / 2
+        canvas.via("GatPoly", "Metal1", left, middle - 0.15, right, middle + 0.15)
+        canvas.box("Metal1", left, middle - 0.15, right, middle + 0.15)
+        self.gate = (left, middle - 0.15, right, middle + 0.15)
+
+    @property
+    def sources(self):
+        return self.strips[0::2]
+
+    @property
+    def drains(self):
+        return self.strips[1::2]

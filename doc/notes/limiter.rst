@@ -185,3 +185,81 @@ Design failures
    * - ngspice runs of our own found no PSP model
      - the kit's start-up file loads the OSDI models through the PDK variable
      - PDK=ihp-sg13g2 is set before each run
+
+Layout
+------
+
+The layout script (``layout/limiter.py``) places the five divider segments as straight rhigh bars,
+0.5 by 200 um, side by side at a 1.5 um pitch, with one dummy bar at each end. ``xbottom1`` sits in
+the middle of the row and the four ``xtop`` segments two on each side of it, so every segment has
+the same neighbours, and the xtop segments share their centroid with xbottom1, so a linear
+gradient across the row leaves the ratio alone. The dummies have both
+ends on VSS, and LVS drops them as shorted devices. The table ``DIVIDER`` at the top of the script
+lists the bars from left to right with the net at the upper and the lower end of each, and the
+wiring is drawn from it alone: each net gets one Metal2 track above or below the row, and a net
+with ends on both sides is joined by a Metal3 spine to the right of the row. To change the tap,
+edit that table together with ``limiter_divider`` in the cell file.
+
+The shunt (16/0.45 um, four fingers) is placed above the upper tracks with its gate strap facing
+them. Its sources run up into the substrate ring on Metal1, and its drains are strapped on Metal2
+and taken down to the VDD track on Metal3. A ptap ring around the whole cell carries VSS. The cell
+is 15.6 by 216.4 um (3367 um2 in signoff's area figure).
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - where
+   * - VDD
+     - Metal2
+     - the VDD track above the divider
+   * - VSS
+     - Metal1
+     - the substrate ring
+
+``signoff run signoff/limiter.toml`` passes DRC, LVS (six devices and two ports) and
+extraction, with 176 fF of wiring capacitance, most of it from the 200 um bars'
+nodes to the substrate. The row ``shunt_1v9`` holds the limiter current at 1.9 V to at most 2 uA,
+the bridge's budget for it at 4.5 Vpp. The farthest N+ lies 5.5 um from a substrate tie
+(``python3 -m frontend.rules build/gds/limiter.gds``).
+
+.. list-table:: ``signoff sim signoff/limiter.toml knee --corner C``, extracted, nominal
+   :header-rows: 1
+
+   * - corner
+     - 1.5 V (uA)
+     - 1.9 V (uA)
+     - 2.5 V (uA)
+     - knee_v (V)
+     - CPU (s)
+   * - tt
+     - 0.465
+     - 0.608
+     - 1.65
+     - 2.554
+     - 2.0
+   * - ss_cold
+     - 0.318
+     - 0.403
+     - 0.540
+     - 3.122
+     - 2.1
+   * - ff_hot
+     - 0.814
+     - 1.704
+     - 13.1
+     - 1.958
+     - 2.4
+
+The CPU column is the user and system time of the whole ``signoff sim`` command. The currents
+agree with the schematic figures above to the last digit given, because the extracted
+capacitance does not enter a DC sweep. The sf_hot corner and mismatch were not run on the drawn
+cell.
+
+The fault ``limiter_divider_swap`` patches the table ``DIVIDER`` in the same way as the cell file,
+so the drawn cell still matches its schematic under the fault. In a copy of the project with the
+patch applied, ``signoff run signoff/limiter.toml --only drc,lvs,pex`` passed, and the extracted
+knee fell to 0.70 V at tt, 0.85 V at ss_cold and 0.55 V at ff_hot, with 1.86, 1.77 and 1.95 mA at
+1.9 V (``signoff sim ... knee``). The configuration plants the same fault and expects
+``shunt_1v9`` to catch it.

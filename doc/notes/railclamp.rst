@@ -192,3 +192,127 @@ Open points
   waveform with its series inductance has not been run.
 * The HBM test is on the schematic. The clamp's drain and the MIM to the gate will gain wiring
   capacitance after extraction.
+
+Layout
+------
+
+The layout script (``layout/railclamp.py``) stacks the cell in four bands, 109.5 by 77.7 um in
+all (8520 um2 in signoff's area figure).
+
+* The clamp ``xmc`` (80 fingers of 25 um) sits at the bottom between two substrate rails. Its
+  sources run straight down into the bottom VSS rail, which is 2.5 um of ptap under Metal1 and
+  Metal2. Its drains are strapped by an 11 um Metal2 bus with a Metal3 bus over it, which is the
+  cell's VDD. One poly strap, contacted along its length, joins all 80 gates at the top.
+* The MIM ``xcg`` is placed to the right of the clamp. Its bottom plate (Metal5) is the gate, fed
+  from the end of the clamp's gate strap, and its top plate (TopMetal1) reaches down to the VDD bus
+  through a via stack beside it.
+* The NMOS row stands on the second rail, 1.5 um of ptap. It holds the detector capacitor ``xcd``,
+  the trigger load ``xrt``, ``xf``, ``xhn``, ``xgn``, the hold-down resistor ``xrg`` and, beside
+  them, the three diode PMOS ``xs1`` to ``xs3``. Each diode PMOS has a well of its own with an
+  ntap tied to its source, and its drain is joined to its gate strap on Metal1.
+* The PMOS row holds the detector resistor ``xrd``, turned to lie along the row and kept out of
+  every well, and then one VDD well with ``xp1``, ``xtw``, ``xts``, ``xhp`` and ``xgp`` under an
+  ntap rail. A 2 um Metal4 strap brings VDD from that rail down across the channel to the clamp's
+  bus.
+
+Between the two rows a channel of ten Metal3 tracks, one a net (``TRACKS`` in the script), carries
+every connection between devices. Each terminal comes to its track on a Metal2 drop. The script
+checks the spacing between the Metal2 of different nets while it builds and stops on a conflict,
+because a short there would only show up later as an LVS mismatch. The clamp gate rises to the
+lowest track on Metal3, next to the NMOS row.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - where
+   * - VDD
+     - Metal3
+     - the drain bus over the clamp
+   * - VSS
+     - Metal2
+     - the bottom rail under the clamp
+
+The clamp gate keeps the name ``gate`` in the extracted netlist without a label of its own, so the
+testbenches can still probe ``v(xdut.xrc.gate)``. ``signoff run signoff/railclamp.toml`` passes
+DRC, LVS (17 devices and two ports) and extraction, with 499 fF of wiring capacitance. The largest
+parts are VDD to VSS (157 fF), gate to VSS (149 fF) and VDD to gate (76 fF), the last mostly from
+the MIM's bottom plate over the VDD bus. The farthest N+ outside a well lies 16.5 um from a
+substrate tie (``python3 -m frontend.rules build/gds/railclamp.gds``).
+
+The cell's own rows come from the testbench ``clamp`` described above, run on the extracted
+netlist at tt, ss_cold and ff_hot:
+
+.. list-table:: Rows of ``signoff/railclamp.toml``
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+   * - ramp_off
+     - ``ramp_gate_v``
+     - at most 0.3 V
+   * - return_off
+     - ``return_gate_v``
+     - at most 0.3 V
+   * - hbm_on
+     - ``esd_on_us``
+     - at least 0.15 us, the decay of the 2 kV HBM discharge
+
+.. list-table:: ``signoff sim signoff/railclamp.toml clamp --corner C``, extracted, nominal
+   :header-rows: 1
+
+   * - corner
+     - ramp_gate_v
+     - return_gate_v
+     - esd_vdd_max_v
+     - esd_on_us
+     - iq_na (at the corner supply)
+     - CPU (s)
+   * - tt (1.5 V)
+     - 0.0023
+     - 0.116
+     - 4.28
+     - 0.52
+     - 0.076
+     - 24.8
+   * - ss_cold (1.2 V)
+     - 0.0027
+     - 0.135
+     - 4.51
+     - 0.59
+     - 0.0003
+     - 24.1
+   * - ff_hot (2.5 V)
+     - 0.0022
+     - 0.099
+     - 4.08
+     - 0.47
+     - 24.5
+     - 24.5
+
+The CPU column is the user and system time of the whole ``signoff sim`` command. The same figures
+came out of ``signoff run signoff/railclamp.toml`` for the three rows. Against the schematic run
+above, the gate peaks move by at most 0.2 mV on the ramp and 1 mV on the return, the on-time is
+unchanged, and the HBM peak is 0.16 to 0.18 V lower. The extraction adds 76 fF from VDD to the gate, which we expect is the
+cause, but that was not tested on its own. sf_hot, mismatch and a standard HBM waveform with its
+series inductance were not run on the drawn cell.
+
+Layout failures
+---------------
+
+* **Minimum area of Metal2 to Metal4 in four via stacks.** Where a stack only joins two distant
+  layers (the clamp gate's riser, the MIM's bottom plate, the VSS track's tie to the ring, the
+  VDD strap on the rail), the kit's via stack draws pads under the 0.144 um2 minimum. The script
+  now fills every metal in between over the whole box.
+* **Via2 of the wrong width on the rc track.** A drop from each row landed 0.06 um apart on the
+  same track, and the two Via2 merged into one shape. The detector resistor was moved 1.5 um to
+  the right, and the script now stops on two drops of one net that land within 0.5 um of each
+  other.
+* **SalBlock too close to the contacts of the NMOS row's rail.** Widening the bottom rail to
+  2.5 um also widened the rail under the NMOS row, whose contacts then came within 0.2 um of the
+  resistor heads of ``xrt`` and ``xrg``. That rail stays at 1.5 um.
+* **Diode stack drop against the VSS drop of ``xtw``.** The first placement put the source drop of
+  ``xs1`` 0.01 um from the gate drop of ``xtw``, which the script's own check stopped. The stack
+  moved 3 um to the right.
