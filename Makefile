@@ -5,7 +5,9 @@ CORNER ?= tt
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all test carrier sim signoff pending layout clean
+CELLS_DRAWN := bridge pinclamp railclamp limiter_divider limiter_shunt limiter bias por frontend
+
+.PHONY: all test carrier sim signoff pending layout extract clean
 
 all: test
 
@@ -24,6 +26,14 @@ sim:
 # every drawn cell into build/gds, or CELLS="bridge pinclamp"
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/build.py
+
+# extracted netlists with parallel fingers merged, which the configurations simulate
+extract: layout
+	signoff extract $(CONFIG) $(CELLS_DRAWN)
+	mkdir -p build/merged
+	for cell in $(CELLS_DRAWN); do \
+	  python3 -m frontend.merge build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 signoff:
 	signoff run $(CONFIG)
