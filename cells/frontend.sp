@@ -16,11 +16,4 @@ XLIM VDD VSS limiter
 XBIAS VDD VSS EN IB bias
 XPOR VDD VSS IB POR_N por
 
-* estimated wire loads
-* Pins about 300 um of Metal3 each to the bridge, VDD about 600 um around the core.
-CW1 RF1 VSS 30f
-CW2 RF2 VSS 30f
-CWDD VDD VSS 60f
-CWIB IB VSS 5f
-CWPOR POR_N VSS 5f
 .ends frontend

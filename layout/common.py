@@ -114,3 +114,56 @@ class Transistor:
     @property
     def drains(self):
         return self.strips[1::2]
+
+
+# cut size, space and the metal enclosure of the kit's via arrays; Via1 to Via4 keep the wider
+# space of arrays over three by three (V3.b1)
+CUT_RULES = {"Via": (0.19, 0.29, 0.05), "TopVia1": (0.42, 0.42, 0.1), "TopVia2": (0.9, 1.06, 0.5)}
+
+
+def cut_count(cut, length):
+    size, space, enclosure = CUT_RULES[cut if cut.startswith("Top") else "Via"]
+    return max(1, int((length - 2 * enclosure + space) / (size + space)))
+
+
+def stack(canvas, bottom, top, x1, y1, x2, y2):
+    """Kit via stack filling the box, with as many cuts of every kind as fit, TopVia1 and TopVia2
+    included (Canvas.via leaves those at one). Returns the PCell's parameters."""
+    width, height = abs(x2 - x1), abs(y2 - y1)
+    params = {"b_layer": bottom, "t_layer": top,
+              "vn_columns": cut_count("Via", width), "vn_rows": cut_count("Via", height),
+              "vt1_columns": cut_count("TopVia1", width), "vt1_rows": cut_count("TopVia1", height),
+              "vt2_columns": cut_count("TopVia2", width), "vt2_rows": cut_count("TopVia2", height)}
+    cell = canvas.pcell("via_stack", **params)
+    box = cell.dbbox()
+    canvas.place(cell, (x1 + x2) / 2 - box.center().x, (y1 + y2) / 2 - box.center().y)
+    return params
+
+
+def tap_strip(canvas, x1, y1, x2, y2, well=False):
+    """Straight tie: Activ under Metal1 with a contact array, P+ to the substrate or, with well,
+    N+ in an NWell of 0.4 um margin (outside ThickGateOx)."""
+    canvas.box("Activ", x1, y1, x2, y2)
+    if well:
+        canvas.box("NWell", x1 - 0.4, y1 - 0.4, x2 + 0.4, y2 + 0.4)
+    else:
+        canvas.box("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    canvas.box("Metal1", x1, y1, x2, y2)
+    size, pitch = 0.16, 0.34
+    columns = int((x2 - x1 - 0.24 - size) / pitch) + 1
+    rows = int((y2 - y1 - 0.24 - size) / pitch) + 1
+    left = (x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2
+    bottom = (y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, bottom + row * pitch
+            canvas.box("Cont", x, y, x + size, y + size)
+
+
+def tap_ring(canvas, x1, y1, x2, y2, width=1.0, well=False):
+    """Ring of four tie strips; the sides fit between the top and bottom strips, and every
+    contact keeps 0.12 um from a strip's end, so the strips' contacts keep their space."""
+    tap_strip(canvas, x1, y1, x2, y1 + width, well)
+    tap_strip(canvas, x1, y2 - width, x2, y2, well)
+    tap_strip(canvas, x1, y1 + width, x1 + width, y2 - width, well)
+    tap_strip(canvas, x2 - width, y1 + width, x2, y2 - width, well)
