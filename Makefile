@@ -29,7 +29,7 @@ layout:
 
 # extracted netlists with parallel fingers merged, which the configurations simulate
 extract: layout
-	signoff extract $(CONFIG) $(CELLS_DRAWN)
+	signoff extract $(CONFIG) -D extracted= $(CELLS_DRAWN)
 	mkdir -p build/merged
 	for cell in $(CELLS_DRAWN); do \
 	  python3 -m frontend.merge build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \

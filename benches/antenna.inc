@@ -3,7 +3,7 @@
 * pad on each pin; its envelope rises linearly from zero over tramp. A bench may cut the carrier
 * from gap_from to gap_to; the defaults lie past the end of every bench. enable=0 holds EN low.
 .include cells/frontend.sp
-.param fc=915e6 gap_from=1 gap_to=1 enable=1
+.param fc=915e6 gap_from=1 gap_to=1 enable=1 rroute=0.185
 
 bemf emf1 emf2 v = 0.5*vpp*min(time/tramp, 1)*(1 - (time > gap_from)*(time < gap_to))
 + *sin(2*pi*fc*time)
@@ -13,7 +13,11 @@ rsource2 emf2 rf2 100
 cpad1 rf1 0 0.1p
 cpad2 rf2 0 0.1p
 
-xdut rf1 rf2 vdd 0 en por_n frontend
+* Pin routes from the core's edge to the middle of MP, from the layout script's sheet and via
+* resistance, because the extraction carries capacitance only.
+rroute1 rf1 core1 {rroute}
+rroute2 rf2 core2 {rroute}
+xdut core1 core2 vdd 0 en por_n frontend
 
 * enable, tied to VDD in use
 een en_drive 0 vdd 0 {enable}

@@ -4,15 +4,15 @@ carrier onset at 6 Vpp into the logic load
 .include benches/antenna.inc
 
 .control
-save v(rf1) v(rf2) v(vdd) v(xdut.xbr.well1) v(xdut.xbr.well2)
+save v(core1) v(core2) v(vdd) v(xdut.xbr.well1) v(xdut.xbr.well2)
 tran 20p 2u 0 21.8p
 meas tran vdd_max_v max v(vdd)
 print vdd_max_v
 
-* Pins, wells and VDD for the terminal-pair figure. Every other node of the front end sits
+* Pins (at the bridge, past the routes), wells and VDD for the terminal-pair figure. Every other node of the front end sits
 * between VSS and VDD.
-let pin1 = v(rf1)
-let pin2 = v(rf2)
+let pin1 = v(core1)
+let pin2 = v(core2)
 let supply = v(vdd)
 let well1 = v(xdut.xbr.well1)
 let well2 = v(xdut.xbr.well2)

@@ -12,7 +12,7 @@ settled supply at 6 Vpp, without the logic load and with EN low
 .ic v(vdd)={vstart}
 
 .control
-save v(rf1) v(rf2) v(vdd) v(xdut.xbr.well1) v(xdut.xbr.well2)
+save v(core1) v(core2) v(vdd) v(xdut.xbr.well1) v(xdut.xbr.well2)
 tran 20p $&tstop 0 21.8p
 
 * last 100 carrier periods
@@ -24,11 +24,11 @@ meas tran vdd_late avg v(vdd) from=tstop-100*period to=tstop
 let slope_mv_us = 1e3*(vdd_late - vdd_early)/(300*period*1e6)
 print vdd_max_v slope_mv_us
 
-* Pins, wells and VDD for the terminal-pair figure, over the same periods. Earlier samples are
+* Pins (at the bridge, past the routes), wells and VDD for the terminal-pair figure, over the same periods. Earlier samples are
 * zeroed, so the abrupt start from the preset supply does not count.
 let inside = time ge from
-let pin1 = v(rf1)*inside
-let pin2 = v(rf2)*inside
+let pin1 = v(core1)*inside
+let pin2 = v(core2)*inside
 let supply = v(vdd)*inside
 let well1 = v(xdut.xbr.well1)*inside
 let well2 = v(xdut.xbr.well2)*inside
