@@ -7,7 +7,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS_DRAWN := bridge pinclamp railclamp limiter_divider limiter_shunt limiter bias por frontend
 
-.PHONY: all test carrier sim signoff pending layout extract clean
+.PHONY: all test carrier sim signoff pending layout extract crossings clean
 
 all: test
 
@@ -34,6 +34,14 @@ extract: layout
 	for cell in $(CELLS_DRAWN); do \
 	  python3 -m frontend.merge build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+
+# each block's shortest testbench at the crossings of the specification's ranges, outside CI
+CROSSINGS := signoff/crossings/crossings.toml
+crossings:
+	corners=$$(sed -n 's/^name = "\(x_[^"]*\)"/\1/p' $(CROSSINGS) | paste -sd,); status=0; \
+	for bench in bridge_supply pinclamp_forward clamp knee por bias; do \
+	  signoff sim $(CROSSINGS) $$bench --corner $$corners --out build/crossings/$$bench || status=1; \
+	done; exit $$status
 
 signoff:
 	signoff run $(CONFIG)
