@@ -7,7 +7,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS_DRAWN := bridge pinclamp railclamp limiter_divider limiter_shunt limiter bias por frontend
 
-.PHONY: all test carrier sim signoff pending layout extract crossings clean
+.PHONY: all test carrier sim signoff pending layout picture extract crossings clean
 
 all: test
 
@@ -26,6 +26,10 @@ sim:
 # every drawn cell into build/gds, or CELLS="bridge pinclamp"
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/build.py
+
+# the core's picture in doc/
+picture: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py
 
 # extracted netlists with parallel fingers merged, which the configurations simulate
 extract: layout

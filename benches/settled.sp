@@ -24,8 +24,9 @@ meas tran vdd_late avg v(vdd) from=tstop-100*period to=tstop
 let slope_mv_us = 1e3*(vdd_late - vdd_early)/(300*period*1e6)
 print vdd_max_v slope_mv_us
 
-* Pins (at the bridge, past the routes), wells and VDD for the terminal-pair figure, over the same periods. Earlier samples are
-* zeroed, so the abrupt start from the preset supply does not count.
+* Pins (at the bridge, past the routes), wells and VDD for the terminal-pair figure, over the
+* same periods. Earlier samples are zeroed, so the abrupt start from the preset supply does not
+* count.
 let inside = time ge from
 let pin1 = v(core1)*inside
 let pin2 = v(core2)*inside

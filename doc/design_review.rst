@@ -2,7 +2,8 @@ Design review
 =============
 
 Before any design work the plan of the front end was checked by reading, against the
-specification and the kit's files, and a second reading added the cases F1 to F4. The table keeps
+specification and the kit's files, and a second reading added the cases F1 to F4. A review of the
+first landing, with its CI run, added L1 to L9. The table keeps
 each finding with the case that showed it, how much it mattered, what was done and what in this
 project covers it. Severity is *blocks* (a row or
 a check could not be judged or met as planned), *margin* (a row could be lost) or *cosmetic*.
@@ -51,7 +52,7 @@ a check could not be judged or met as planned), *margin* (a row could be lost) o
      - Leaving one contact of MN2's source out of the layout changes no net.
      - blocks
      - The layout fault leaves out the Metal1 strap of one MN2 source finger.
-     - not built yet (layout), listed in signoff/pending
+     - the fault bridge_strap in signoff/bridge.toml, caught by lvs
    * - R7
      - MP1's gate tied to its source costs only 50 to 110 mV and can't move the model.
      - blocks
@@ -88,7 +89,7 @@ a check could not be judged or met as planned), *margin* (a row could be lost) o
      - cosmetic
      - The claim is dropped. The share of rectified current through the up diodes and MP junctions
        is to be measured instead.
-     - not built yet, listed in signoff/pending (diode_share)
+     - row diode_share (bench share, signoff/schematic.toml)
    * - F1
      - After a data pulse the carrier returns at once: VDD rises about 1 V in 10 ns, a plain RC
        trigger fires, and its on-timer holds VDD down and fires again.
@@ -117,12 +118,68 @@ a check could not be judged or met as planned), *margin* (a row could be lost) o
        At -40 C the pin's 0.71 V rise over VDD barely opens a junction. The schematic has no
        well-to-substrate capacitance; a study with 0.15 pF a well kept the share under 0.0001%
        at ss_cold.
-     - row diode_share at every corner; on the extracted core with the core's configuration
-       (core_layout, listed)
+     - row diode_share at every corner, on the schematic in signoff/schematic.toml, because the
+       devices it probes are renumbered after extraction (L8)
    * - F4
      - No configuration holds the main rows on the extracted core, so a schematic pass at ss_cold
        could hide a miss of 30 mV after extraction.
      - blocks
-     - The assembled core's configuration of kind analog will carry every row not marked schematic,
-       at every corner and mismatch run of the limits, on the core's extracted netlist.
-     - not built yet (layout), listed in signoff/pending (core_layout)
+     - Every leaf and the core have a layout key in signoff/frontend.toml, so every row not marked
+       schematic runs on the extracted core, at every corner and mismatch run of the limits.
+     - signoff run signoff/frontend.toml
+   * - L1
+     - Eight locked rows (job, supply, pce, startup, clamp_off, vmax, vpair, limiter_pm) were
+       refused, because their benches never use the corner's vdd, and CI ran carrier, overdrive
+       and loop twice through a stand-in.
+     - blocks
+     - The locked rows carry a reason that says so. The stand-in is gone.
+     - those rows in signoff run signoff/frontend.toml at every corner
+   * - L2
+     - Reset over mismatch: 30 samples at tt released from 0.67 to 1.37 V and 6 gave no falling
+       level, because the bias loop gain was 1.09 and the trip followed IB.
+     - blocks
+     - See the bias and reset notes for the third attempt.
+     - rows por_rise_mc and por_hyst_mc; the trip bench's rows on IB halved and doubled
+   * - L3
+     - CI took 50.6 minutes before anything was extracted.
+     - margin
+     - No stand-in, shorter reset ramps, a shorter gap bench, the 6 Vpp rows without load from a
+       preset supply, and extracted netlists with parallel fingers merged.
+     - the budget table of the simulation notes; CI's own time, which .ci/run prints
+   * - L4
+     - Every 6 Vpp run read its highest supply at its last point, so without the logic load the
+       supply was still rising.
+     - margin
+     - The rows without load read a settled supply from bench settled (EN low, from 2.0 V, last
+       100 periods of 1.5 us), shown against a 4 us run.
+     - rows vmax_open, vpair_open, vmax_open_mc, vpair_open_mc
+   * - L5
+     - The limiter's loop gain stays below 0 dB where it sinks 0.2 mA, so limiter_pm reads 180
+       degrees, and the 2.5 V limit at 6 Vpp is held by the bridge's own drop.
+     - cosmetic
+     - Stated in the limiter notes and the README.
+     - row limiter_pm (bench loop prints dc_gain_db); bench knee
+   * - L6
+     - With a layout key, signoff simulates the extraction, so faults that patch only cells/*.sp no
+       longer reach the simulated netlist.
+     - blocks
+     - Each circuit fault patches the schematic and the layout script alike and rebuilds the
+       layout and the extraction (make extract).
+     - the faults of signoff/frontend.toml and signoff/limiter.toml
+   * - L7
+     - Capacitance-only extraction hides the pin routes' resistance, which carries about 2 mA rms.
+     - margin
+     - Short wide routes. The layout script prints 0.185 Ohm a pin (typical sheet and via
+       resistance), and the antenna fixture carries it in series with each pin.
+     - row pce on the extracted core; row pin_symmetry in signoff/core.toml
+   * - L8
+     - Device probes do not survive extraction and an ngspice error voids the run.
+     - blocks
+     - Benches probe nets by name. The substrate share, which needs device currents, runs on the
+       schematic in a configuration of its own.
+     - the carrier rows on the extracted core; row diode_share in signoff/schematic.toml
+   * - L9
+     - The reset's mismatch run at tt alone skips the corners nearest the limits.
+     - margin
+     - The reset is held over 30 samples at ss_cold, ff_hot and sf_hot too, as rows of our own.
+     - those rows in signoff/frontend.toml

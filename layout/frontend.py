@@ -295,8 +295,6 @@ def bridge_bus():
 
 def draw():
     canvas = Canvas("frontend")
-    built = {name for name in ("bridge", "pinclamp", "railclamp", "limiter", "bias", "por")
-             if os.path.exists(os.path.join(GDS, f"{name}.gds"))}
 
     # bridge on the axis, pin clamps beside its device row, mirrored
     bridge = Leaf(canvas, "bridge")
@@ -330,27 +328,20 @@ def draw():
 
     # limiter on its side above the buses, rail clamp above it on the left, bias and reset on
     # the right
-    upper = []
-    if "limiter" in built:
-        limiter = Leaf(canvas, "limiter")
-        box = limiter.top.dbbox()
-        limiter.place(box.top - BUS_HALF + 5.0, LIMITER_Y - box.left, rotation=1)
-        upper.append(limiter)
-    if "railclamp" in built:
-        railclamp = Leaf(canvas, "railclamp")
-        railclamp.place(RAILCLAMP_X, UPPER_Y)
-        upper.append(railclamp)
+    limiter = Leaf(canvas, "limiter")
+    box = limiter.top.dbbox()
+    limiter.place(box.top - BUS_HALF + 5.0, LIMITER_Y - box.left, rotation=1)
+    railclamp = Leaf(canvas, "railclamp")
+    railclamp.place(RAILCLAMP_X, UPPER_Y)
+    upper = [limiter, railclamp]
     y = UPPER_Y
     for name in ("bias", "por"):
-        if name in built:
-            leaf = Leaf(canvas, name)
-            box = leaf.top.dbbox()
-            leaf.place(RIGHT_X - box.left, y - box.bottom)
-            upper.append(leaf)
-            y += box.height() + 5.0
+        leaf = Leaf(canvas, name)
+        box = leaf.top.dbbox()
+        leaf.place(RIGHT_X - box.left, y - box.bottom)
+        upper.append(leaf)
+        y += box.height() + 5.0
 
-    # A port that can't be wired is reported and left open, so that the other cells still build
-    # and the core's LVS names what is missing.
     wiring = Wiring(canvas, [bridge] + upper)
     names = {leaf.name: leaf for leaf in upper}
 
@@ -358,7 +349,7 @@ def draw():
         try:
             print(f"frontend: {what} {step()}")
         except RuntimeError as error:
-            print(f"frontend: {what} not wired: {error}")
+            raise RuntimeError(f"frontend: {what} not wired: {error}") from None
 
     # supplies first, since their wires must run straight down to the buses
     for leaf in upper:
@@ -367,16 +358,14 @@ def draw():
                     lambda: wiring.drop(leaf, port, metal, bus))
 
     # bias current and the two logic ports
-    if "bias" in names and "por" in names:
-        attempt("bias IB to the reset on", lambda: wiring.join(
-            wiring.lift(names["bias"], "IB", "TopMetal2"), wiring.lift(names["por"], "IB", "TopMetal2")))
+    attempt("bias IB to the reset on", lambda: wiring.join(
+        wiring.lift(names["bias"], "IB", "TopMetal2"), wiring.lift(names["por"], "IB", "TopMetal2")))
     for name, port in (("bias", "EN"), ("por", "POR_N")):
-        if name in names:
-            def label(name=name, port=port):
-                x, y = wiring.lift(names[name], port, "TopMetal2")
-                canvas.label("TopMetal2", port, x, y)
-                return "on TopMetal2"
-            attempt(f"{port} labelled", label)
+        def label(name=name, port=port):
+            x, y = wiring.lift(names[name], port, "TopMetal2")
+            canvas.label("TopMetal2", port, x, y)
+            return "on TopMetal2"
+        attempt(f"{port} labelled", label)
 
     # ports
     canvas.label("TopMetal2", "VDD", 0, sum(VDD_BUS) / 2)
