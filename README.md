@@ -78,8 +78,9 @@ every part not built yet are listed with their reasons in signoff/pending.
 The PDK is expected under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45 and `signoff` on the path.
 
 ```
+make extract     # every cell drawn into build/gds, extracted, parallel fingers merged
 make carrier     # the main job: carrier onset at 4.5 Vpp at the typical corner
-make test        # the efficiency and stress measurements' tests (pytest)
+make test        # the tests of the measurements (pytest)
 ```
 
 `make sim BENCH=por CORNER=ss_cold` runs any other bench at one corner, and `bash .ci/run` runs
@@ -93,19 +94,20 @@ plants the faults in tests/faults in a copy and checks that each is caught. Only
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending, which is not a sign-off.
 
-`signoff run` refuses the rows whose benches make their own supply from the carrier (carrier,
-overdrive and loop), because those decks never use the corner's vdd and the locked rows carry no
-reason that says so. Those rows stand in signoff/pending with a reason starting 'tool:', and CI
-runs the same benches through `signoff sim`, one corner at a time, as a stand-in that fails CI on
-any missed row.
+Every drawn leaf has a configuration of its own (signoff/bridge.toml, pinclamp.toml,
+railclamp.toml, limiter.toml, reset.toml), with DRC, LVS and a short row on the extracted cell, and
+signoff/core.toml checks the assembled core and the symmetry of its pins. signoff/schematic.toml
+holds the one row that needs device currents, which extraction renumbers. `make crossings` runs
+each block's shortest testbench at the crossings of the specification's ranges, outside CI.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells | one hand-written SPICE subcircuit a block, and the top level frontend.sp |
+| layout | one KLayout script a cell, placing the PDK's PCells with straight wires (`make layout`) |
 | benches | ngspice testbenches, one a bench of the configuration |
-| frontend | Python measurements: efficiency over whole carrier periods, largest terminal pair |
-| signoff | the configuration, the locked limits and the pending list |
+| frontend | Python product code: efficiency over whole carrier periods, largest terminal pair, our own measurement of rules LU.b and the wide-metal spacing, and the merge of parallel fingers in extracted netlists |
+| signoff | the configurations, the locked limits and the pending list |
 | tests | pytest cases, written test inputs in tests/cases, planted faults in tests/faults |
 | doc | the design review table and a note a block, with the failures met |
