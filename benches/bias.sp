@@ -20,7 +20,7 @@ rref refsupply ref 100
 xref ref 0 ref refib bias
 vrefib refib refload 0
 xrefload ref 0 refload refreset por
-.ic v(xref.pg)={vdd-0.65} v(xref.ga)=0.5 v(xref.gr)=0.6 v(xref.deg)=0.05
+.ic v(xref.pg)={vdd-0.65} v(xref.ga)=0.55 v(xref.gr)=0.8 v(xref.deg)=0.06
 + v(xref.done)={vdd} v(xref.kick)=0
 
 .control

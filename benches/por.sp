@@ -13,7 +13,11 @@ xloadp logic POR_N VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 xloadn logic POR_N 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 .control
-tran 0.5u 2m 0 5n
+* A 100 ns step limit reads the same release and hysteresis as 5 ns to within 0.01 mV, and it
+* runs through the oscillation of a reset whose hysteresis switch has the wrong phase. At
+* 200 ns an earlier version of the reset stopped with "timestep too small" at its release in a
+* few mismatch samples at ff_hot and sf_hot.
+tran 0.5u 2m 0 100n
 
 * POR_N against half the supply
 let level = v(POR_N) - 0.5*v(VDD)

@@ -10,22 +10,23 @@ xoffa ga enb VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 xoffr gr enb VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 
 * pmos mirror and output
-* S = 2 keeps the diode low enough that the loop still runs at 0.85 V at ss and -40 C.
-xmp1 ga pg VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-xmp2 pg pg VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-xmp3 gr pg VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-xmpo IB pg VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+xmp1 ga pg VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+xmp2 pg pg VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+xmp3 gr pg VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+xmpo IB pg VDD VDD sg13_hv_pmos w=4u l=4u ng=1
 
-* weak-inversion pair, K = 8
-xma ga ga VSS VSS sg13_hv_nmos w=1u l=2u ng=1
-xmb pg ga deg VSS sg13_hv_nmos w=8u l=2u ng=2
+* weak-inversion pair, K = 8, unit 2 um by 2 um
+xma ga ga VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+xmb pg ga deg VSS sg13_hv_nmos w=16u l=2u ng=8
 
-* triode resistor and its gate diode
-* The triode device takes its gate from its own diode, not from ga. With one shared gate the
-* loop equations hold at any current and the reference has no operating point. Wr/Wd = 1.25
-* against K/(K-1) = 1.14 puts the diode in moderate inversion and sets about 60 nA at tt.
-xmd gr gr VSS VSS sg13_hv_nmos w=1u l=5u ng=1
-xmr deg gr VSS VSS sg13_hv_nmos w=1.25u l=5u ng=1
+* triode resistor and its gate diode, unit 0.5 um by 20 um
+* Wr/Wd = 2 against K/(K-1) = 1.14 puts the diode in strong inversion, where the loop
+* current goes as the square of the pair's voltage. With the diode near moderate inversion the
+* loop gain was close to 1 and a few mV of mismatch moved the current by a factor of two or
+* left it with no operating point. The devices are long so that their gate stays small for the
+* start-up.
+xmd gr gr VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1
+xmr deg gr VSS VSS sg13_hv_nmos w=1u l=20u ng=2
 
 * start-up
 * done starts low on its capacitor, so kick is high and xms pulls the mirror on. xmq charges

@@ -2,16 +2,24 @@ Bias
 ====
 
 The bias is a MOS-only beta multiplier. A weak-inversion pair (``xma``, and ``xmb`` eight times
-wider) puts a PTAT voltage of about Ut ln 8 (60 mV at 27 C) on the net ``deg``. A triode
+wider) puts a PTAT voltage of about Ut ln 8 (59 mV at 27 C) on the net ``deg``. A triode
 sg13_hv_nmos (``xmr``) stands in for the resistor there. A PMOS mirror closes the loop and sources
 the same current into a diode (``xmd``) that gives the triode device its gate voltage. The output
 ``xmpo`` sources a copy of the loop current into the reset through IB.
 
 The triode device needs its own gate diode. With its gate on ``ga``, the pair and the triode device
 share one gate and the loop equations hold at any current, so the loop has no operating point at
-all (we tried this first, see below). ``xmd`` carries the same current at Wr/Wd = 1.25, a little
-above K/(K-1) = 1.14, so the diode settles in moderate inversion. The current then grows with
-temperature, from 27 nA at ss_cold to 128 nA at ff_hot, and the reset uses that rise.
+all (we tried this first, see below). ``xmr`` is two unit devices and ``xmd`` one, so Wr/Wd = 2,
+well above K/(K-1) = 1.14. The diode then runs in strong inversion with about 0.2 V of overdrive,
+and the loop current goes as the square of the pair's voltage. In weak inversion the triode
+device would carry 2(1 - 1/8) = 1.75 times the diode's current at the pair's voltage, so the loop
+always leaves the zero-current region once the start-up has pushed it, even with the mismatch of
+a few mV that the small units have.
+
+We no longer ask the bias for an accurate current. The reset takes its trip from its own load
+and uses IB only to enable the detector and to bias its second stage, so a factor of two in IB
+moves the release by at most 26 mV (see the reset notes). The bias must start at every corner and
+sample, keep an operating point, and stay small enough to start within 10 us.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -26,6 +34,22 @@ temperature, from 27 nA at ss_cold to 128 nA at ff_hot, and the reset uses that 
    * - IB
      - PMOS output. The reset sinks it
 
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - devices
+     - unit
+     - matching
+   * - ``xmp1``, ``xmp2``, ``xmp3``, ``xmpo``
+     - PMOS 4 um by 4 um
+     - one row, common centroid, dummies at both ends
+   * - ``xma`` (1 unit), ``xmb`` (8 units)
+     - NMOS 2 um by 2 um
+     - 3 by 3 array with ``xma`` in the middle, dummy ring
+   * - ``xmd`` (1 unit), ``xmr`` (2 units)
+     - NMOS 0.5 um by 20 um
+     - one row ``xmr xmd xmr``, dummies at both ends
+
 Start-up
 --------
 
@@ -34,13 +58,14 @@ At power-up ``done`` sits low on its MOS capacitor ``xcd``, so ``kick`` is high 
 current. While ``kick`` is high, ``xdl`` sinks a share of the injected current from ``done``, so
 ``done`` only rises once the loop carries more current than it is being given. A slow supply
 therefore can't end the start-up before the loop is able to run. Once ``done`` is high, ``kick``
-and ``xdl`` are off and nothing in the start-up conducts.
+and ``xdl`` are off and nothing in the start-up conducts. The start-up is the one of the first cut,
+unchanged.
 
 Results
 -------
 
-From ``signoff sim`` on the testbench ``bias`` (fast 1 us and slow 1 ms ramps against a reference
-copy started at its operating point), nominal devices:
+From ``signoff sim signoff/frontend.toml bias --corner C --schematic`` (fast 1 us and slow 1 ms
+ramps against a reference copy started at its operating point), schematic, nominal devices:
 
 .. list-table::
    :header-rows: 1
@@ -49,40 +74,49 @@ copy started at its operating point), nominal devices:
      - start_us
      - ib_na
    * - tt
-     - 4.3
-     - 58
+     - 5.29
+     - 54.8
    * - ss_cold
-     - 5.4
-     - 27
+     - 7.46
+     - 29.6
    * - ff_hot
-     - 3.1
-     - 128
+     - 4.19
+     - 81.7
    * - sf_hot
-     - 3.5
-     - 110
+     - 4.35
+     - 74.7
 
-The slow ramp settles before VDD reaches the corner supply at every corner. From a transient of
-our own at 1.5 V, tt, 27 C, the bias draws 233 nA, of which 58 nA leaves through IB, so the core
-and start-up take 175 nA.
+The slow ramp settles before VDD reaches the corner supply at every corner. In a transient of our
+own at 1.5 V, tt, 27 C (bias and reset, schematic), the bias draws 219 nA, of which 55 nA leaves
+through IB. ``signoff sim signoff/frontend.toml iq --corner tt --schematic`` gives 1.128 uA for
+the whole front end (1.09 uA with the first cut).
 
-On a slow falling supply the loop keeps running down to 0.8 V at tt, ff_hot and sf_hot, and to
-0.85 V at ss_cold. The current falls with the supply, though. At tt IB is 45 nA at 0.9 V against
-58 nA at 1.5 V, so it is within 10% of its 1.5 V value only above 1.22 V. The reset trips on the
-current it gets at its own release level, so this does not move the release, but it does not meet
-the tighter reading of "IB within 10%".
+Over mismatch, in a transient of our own (bias and reset, supply stepped to the level below in
+2 us and run for 60 us, seeds 1 to 30, the kit's mismatch libraries at the corner, schematic),
+every sample starts:
 
-Open points
------------
+.. list-table::
+   :header-rows: 1
 
-The loop is not robust to mismatch. In a fixed-seed mismatch run of the reset testbench at tt
-(seeds 1 to 8, our own runs), one sample drew 1.6 uA at 1.5 V and released at 1.24 V, one came up
-with an IB of a few nA and released at 0.67 V, and five gave no value. In the 30-sample run of
-``signoff sim`` the failed samples stopped with "timestep too small" or never asserted again. The weak-inversion
-loop gain is only (Wr/Wd)(1 - 1/K) = 1.09, so a few percent of mismatch between ``xmd`` and
-``xmr`` or in the mirrors removes the operating point or moves the current by a factor of two. A
-larger Wr/Wd makes the loop stiffer but raises the diode voltage and the least supply. The start-up
-threshold is a ratio of device currents, and a first attempt at larger devices left the start-up
-on at every seed.
+   * - corner, supply
+     - mean IB (nA)
+     - sigma
+     - least, most (nA)
+   * - tt, 1.0 V
+     - 51.8
+     - 26%
+     - 32.5, 98.4
+   * - ss_cold, 0.9 V
+     - 24.6
+     - 23%
+     - 14.5, 40.4
+   * - ff_hot, 0.85 V
+     - 62.8
+     - 13%
+     - 47.8, 86.9
+
+The PMOS mirror in weak inversion contributes most of the spread. Larger units would narrow it
+but load ``pg`` and ``ga`` and slow the start-up, and the reset does not need it.
 
 Failures met
 ------------
@@ -102,26 +136,30 @@ Failures met
 * Slow settling after start-up. The first sizes overshot to 1.8 uA and came back within 10% only
   after about 20 us. Smaller mirrors, a smaller pair and shorter triode devices brought this to
   4.3 us at tt and 5.4 us at ss_cold.
-* Line sensitivity. Pair and mirrors at L = 1 to 2 um gave 60% more current at 2.5 V than at
-  0.9 V. L = 4 um cut that to under 20% but added capacitance and slowed the start-up. The committed cut
-  uses L = 2 um.
+* Loop gain near 1 (first cut, Wr/Wd = 1.25). Over 30 mismatch samples at tt IB spread from a few
+  nA to 1.6 uA and some samples had no operating point. See the attempts below.
+* Start-up of 64 us with large devices. Sizing every device for matching (8 um by 8 um pair, 8 um
+  by 16 um mirrors, 100 um2 diode) put several pF on ``ga`` and ``pg``, and after the kick the
+  loop came down from 360 nA only slowly. Smaller units brought it back under 10 us.
+* A second operating point at 6 nA. With Wr/Wd = 1.4 one sample in 30 (tt) settled at 6 nA, where
+  the mismatch of the 0.5 um by 10 um diode and triode devices took the weak-inversion loop
+  gain below one. Wr/Wd = 2 removed it.
+* Narrow fingers. With ``xmr`` drawn as two 0.5 um fingers instead of one 1 um device, IB fell
+  from 77 to 55 nA at tt and the start-up at ss_cold rose from 4.8 to 7.5 us. The fingers now
+  match the diode's width, which is what layout needs, and the start-up stays under 10 us.
 
-Mismatch
---------
+Attempts at the reset over mismatch
+-----------------------------------
 
-Over the 30-sample mismatch run at tt the reset releases anywhere from 0.67 to 1.37 V, and many
-samples give no value, so por_rise_mc and por_hyst_mc stay open. The bias is the cause. An EKV
-estimate of the present loop (K = 8, Wr/Wd = 1.25) gives about 14% of current per mV of pair
-offset and about 19 times any error in Wr/Wd, while the kit's mismatch data give roughly 5 mV of
-sigma for the 1/2 um pair device. Stiffness would need the triode device and its diode out of weak
-inversion, and the 0.89 V that the bias must run from at ss_cold caps the diode's overdrive at
-about 70 mV. The best MOS-only case found (K = 32) still moves about 6% per mV.
-
-A second attempt replaced the triode device with about 0.9 MOhm of rhigh (Ut ln 8 / R, about 2%
-per mV), which held the nominal currents at every corner (57 nA at tt, 30 nA at ss_cold). Its
-start-up did not work yet: on the 1 ms ramp it ended at about 0.63 V, before the loop could run,
-and the reset released at 0.65 to 0.75 V on the leftover nanoamp of IB. That version was not
-installed. Two things carry over to the next attempt: the start-up must end only once the loop
-itself carries current, and the reset needs a pull-up on its first stage that holds while IB is
-small but not zero. The specification asks for a MOS-only bias, so a resistor in the loop is a
-change of plan in its own right.
+1. First cut: Wr/Wd = 1.25 and a reset whose trip was the gate voltage of a long NMOS at the IB
+   copy. The loop gain (Wr/Wd)(1 - 1/K) was 1.09, so a few mV of mismatch moved IB by a factor of
+   two, and the reset passed that on. Over 30 samples at tt the release spread from 0.67 to 1.37 V
+   and 6 samples gave no falling level.
+2. About 0.9 MOhm of rhigh in place of the triode device. The nominal currents held at every
+   corner (57 nA at tt, 30 nA at ss_cold), but its start-up ended at about 0.63 V on the 1 ms ramp,
+   before the loop could run, and the reset released at 0.65 to 0.75 V on the leftover nanoamp of
+   IB. It was not installed, and a resistor in the loop is not a MOS-only bias.
+3. The present design. The bias keeps the first cut's topology at Wr/Wd = 2, which puts the diode
+   in strong inversion and leaves every sample with one operating point. The reset no longer
+   takes its trip from IB (see the reset notes). Over 30 samples at each of the four corners the
+   release stays within 0.950 to 1.026 V and the hysteresis above 106 mV.
