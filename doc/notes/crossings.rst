@@ -171,10 +171,101 @@ Bridge, pin clamp, rail clamp and limiter
 
 The testbenches are bridge_supply (the bridge alone into 45 kOhm at 4.5 Vpp from 1.3 V, 1 us),
 pinclamp_forward (operating points), clamp (the rail clamp's ramp, carrier return and HBM event)
-and knee (a DC sweep of the limiter). Every block keeps working at every crossing, and none misses
+and knee (a DC sweep of the limiter). These four blocks keep working at every crossing, and none misses
 a row. The lowest bridge supply is 1.255 V with slow devices at -40 C, the corner of the limits. The
 fs crossing at -40 C gives 1.272 V, because its slow PMOS sets the drop. The rail clamp's gate stays
 below 0.14 V on the ramp and the carrier return, and it holds for 0.46 to 0.59 us after the HBM
 event. The limiter draws at most 1.48 uA at 1.9 V, at ff and 85 C, against the 2 uA that the bridge
 can spare at 4.5 Vpp. The up diode's current depends on temperature only, because the kit's diode
 model has no process corners.
+
+Bias and reset
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - reset release (V)
+     - hysteresis (mV)
+     - bias start-up (us)
+     - IB (nA)
+   * - tt, -40 C
+     - 0.984
+     - 120
+     - 7.16
+     - 32
+   * - tt, 85 C
+     - 0.950
+     - 121
+     - 4.65
+     - 67
+   * - ss, -40 C
+     - 1.058
+     - 138
+     - 7.33
+     - 30
+   * - ss, 85 C
+     - 1.025
+     - 128
+     - 4.74
+     - 63
+   * - ff, -40 C
+     - 0.908
+     - 104
+     - 6.85
+     - 34
+   * - ff, 85 C
+     - 0.872
+     - 115
+     - 4.61
+     - 72
+   * - sf, -40 C
+     - 1.004
+     - 113
+     - 7.25
+     - 31
+   * - sf, 85 C
+     - 0.974
+     - 124
+     - 4.81
+     - 66
+   * - fs, -40 C
+     - 0.962
+     - 128
+     - 7.05
+     - 33
+   * - fs, 85 C
+     - 0.925
+     - 120
+     - 4.76
+     - 69
+   * - ff, 85 C, wcs passives
+     - 0.816 (misses)
+     - 102
+     - 4.49
+     - 72
+   * - ff, -40 C, wcs passives
+     - 0.874
+     - 104
+     - 6.82
+     - 34
+   * - ss, -40 C, bcs passives
+     - 1.112 (misses)
+     - 138
+     - 7.34
+     - 30
+   * - ss, 85 C, bcs passives
+     - 1.124 (misses)
+     - 156
+     - 4.88
+     - 63
+
+The testbenches are por (1 ms ramps to 1.2 V and back through 1 kOhm, with the bias) and bias (1 us
+and 1 ms ramps against a copy started at its operating point). The bias starts within 7.4 us at
+every crossing. The reset misses its release range at three crossings, all with the rhigh corner
+against the devices' corner. Its trip is set by the current that the rhigh load passes, so slow
+devices with bcs resistors (1020 Ohm/sq) release late, at 1.112 and 1.124 V, and fast devices with
+wcs resistors (1700 Ohm/sq) hot release early, at 0.816 V. The corners of the limits pair slow
+devices with wcs passives and fast ones with bcs, where the two effects cancel. These three cases
+stand in signoff/pending until a trip that does not follow the resistor's absolute value is found.
