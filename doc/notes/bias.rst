@@ -163,3 +163,70 @@ Attempts at the reset over mismatch
    in strong inversion and leaves every sample with one operating point. The reset no longer
    takes its trip from IB (see the reset notes). Over 30 samples at each of the four corners the
    release stays within 0.950 to 1.026 V and the hysteresis above 106 mV.
+
+Layout
+------
+
+The layout script (``layout/bias.py``) draws the bias in two rows around a channel of Metal3
+tracks, one track a net (``TRACKS`` in the script). The lower row stands on a substrate rail and
+holds the matched NMOS. The upper row holds the PMOS in one well under a well-tie rail and, to the
+right of the well, the enable and start-up NMOS under a substrate rail of their own. Lower-row
+strips and gates come up to their tracks on Metal2, and upper-row ones come down on Metal4, so the
+drops of the two rows never meet. A strip on its row's rail runs straight to it on Metal1, and
+every other gate is taken out on a Metal1 tab to the left of its device. The script stops with an
+error when two drops of different nets come too close, because such a short would only show up
+later in LVS.
+
+The matched devices are placed as follows.
+
+* The pair is a 3 by 3 array of 2/2 um units with ``xma`` in the centre and the eight units of
+  ``xmb`` around it. Each unit row has its gates joined on Metal1 above it, and ``xmb``'s sources on a
+  Metal2 strap along the bottom of the units and its drains on one along the top. ``xma``'s drain joins
+  its gate line, and its source drops to the substrate rail on Metal4. One thick-oxide area covers
+  the array.
+* The triode device's two 0.5/20 um fingers sit either side of the diode ``xmd`` (``xmr``,
+  ``xmd``, ``xmr``), with a dummy of the same size at each end.
+* The four mirror devices are single 4/4 um fingers in the schematic, so they can't share a
+  centroid without being split. They stand in one row, ``xmp1``, ``xmp2``, ``xmp3``, ``xmpo``, with
+  the diode ``xmp2`` between the two loop branches and a dummy at each end.
+
+The dummies have every terminal on their row's rail, and LVS drops them. Extraction gives each
+finger of ``xmb`` and ``xmr`` as a device of its own, which LVS merges again.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - where
+   * - VDD
+     - Metal1
+     - the well-tie rail on top
+   * - VSS
+     - Metal1
+     - the substrate rail at the bottom
+   * - EN, IB
+     - Metal3
+     - their tracks
+
+The cell is 136.5 by 34.3 um (4683 um2 in signoff's area figure). ``signoff run
+signoff/reset.toml`` passes DRC, LVS (25 devices after merging, on both sides) and extraction,
+with 143 fF of wiring capacitance. The farthest N+ outside a well lies 10.8 um from a substrate
+tie (``python3 -m frontend.rules build/gds/bias.gds``). The bias has no row of its own in that
+configuration: it feeds the reset in the row ``release_ramp``, which is described in the reset
+notes.
+
+The fault ``bias_startup_gate`` ties the gate of ``xms`` to VSS in the cell file and in the
+table ``STARTUP`` of the layout script alike, so the drawn cell still matches its schematic.
+In a copy of the project with the patch applied, ``make layout CELLS="bias por"`` built and
+``signoff run signoff/reset.toml --only drc,lvs`` passed. ``signoff run signoff/reset.toml``
+plants it and expects ``release_ramp`` to catch it: the reset never released at tt and ss_cold,
+so the row gave no value there.
+
+Two layout failures were met on the way:
+
+* TGO.e in the pair array. Each unit's own thick-oxide area stood 0.36 um from the next one's,
+  under the 0.86 um that the rule asks for. One area over the whole array fixed it.
+* Cnt.b at the corners of the substrate ring. Where the rail's ptap abutted a side column's, the
+  two PCells' contacts came closer than 0.18 um. The rail now ends 0.4 um short of each column,
+  joined by its Metal1.

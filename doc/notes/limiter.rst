@@ -182,6 +182,14 @@ Design failures
      - an idle whole limiter on a grounded rail is placed in the testbench, so that the file is
        supplied with all three subcircuits; an explicit include of the cell file also ran, but
        was inlined as a configured netlist rather than as the limiter's schematic
+   * - with the drawn cell in use, the loop testbench stopped with "unknown subckt
+       limiter_divider"
+     - the extracted netlist of the flat cell held only ``limiter``, without the two halves
+     - the halves are drawn as cells of their own and listed in the limiter's configuration,
+       and ``limiter`` places one of each
+   * - DRC of ``limiter_shunt`` alone failed M2.d (Metal2 area under 0.144 um2) at the gate pad
+     - the pad, new with the split, had only the Metal2 of its one-cut via
+     - the pad is drawn as a 0.46 by 0.4 um Metal2 box
    * - ngspice runs of our own found no PSP model
      - the kit's start-up file loads the OSDI models through the PDK variable
      - PDK=ihp-sg13g2 is set before each run
@@ -189,77 +197,139 @@ Design failures
 Layout
 ------
 
-The layout script (``layout/limiter.py``) places the five divider segments as straight rhigh bars,
-0.5 by 200 um, side by side at a 1.5 um pitch, with one dummy bar at each end. ``xbottom1`` sits in
-the middle of the row and the four ``xtop`` segments two on each side of it, so every segment has
-the same neighbours, and the xtop segments share their centroid with xbottom1, so a linear
-gradient across the row leaves the ratio alone. The dummies have both
-ends on VSS, and LVS drops them as shorted devices. The table ``DIVIDER`` at the top of the script
-lists the bars from left to right with the net at the upper and the lower end of each, and the
-wiring is drawn from it alone: each net gets one Metal2 track above or below the row, and a net
-with ends on both sides is joined by a Metal3 spine to the right of the row. To change the tap,
-edit that table together with ``limiter_divider`` in the cell file.
+The layout script (``layout/limiter.py``) draws the two halves as cells of their own,
+``limiter_divider`` and ``limiter_shunt``, and ``limiter`` places one of each, the shunt above the
+divider. All three are drawn in one layout and written to ``build/gds/limiter_divider.gds``,
+``limiter_shunt.gds`` and ``limiter.gds``, each with its cell as the only top cell. ``make layout
+CELLS=limiter`` builds all three. The halves are drawn apart because the loop testbench breaks the
+loop between them, and on the extracted netlists it can only do so if each half is a drawn cell.
 
-The shunt (16/0.45 um, four fingers) is placed above the upper tracks with its gate strap facing
-them. Its sources run up into the substrate ring on Metal1, and its drains are strapped on Metal2
-and taken down to the VDD track on Metal3. A ptap ring around the whole cell carries VSS. The cell
-is 15.6 by 216.4 um (3367 um2 in signoff's area figure).
+The divider places the five segments as straight rhigh bars, 0.5 by 200 um, side by side at a
+1.5 um pitch, with one dummy bar at each end. ``xbottom1`` sits in the middle of the row and the
+four ``xtop`` segments two on each side of it, so every segment has the same neighbours, and the
+xtop segments share their centroid with xbottom1, so a linear gradient across the row leaves the
+ratio alone. The dummies have both ends on VSS, and LVS drops them as shorted devices. The table
+``DIVIDER`` at the top of the script lists the bars from left to right with the net at the upper
+and the lower end of each, and the wiring is drawn from it alone: each net gets one Metal2 track
+above or below the row, and a net with ends on both sides is joined by a Metal3 spine to the right
+of the row. VDD and gate always get an upper track, since the shunt sits above. To change the tap,
+edit that table together with ``limiter_divider`` in the cell file. A ptap ring on VSS surrounds
+the divider.
+
+The shunt (16/0.45 um, four fingers) has a ring of its own. Its gate strap faces down to a Metal2
+pad, its sources run up into the ring on Metal1, and its drains are strapped on Metal2. The two
+rings are 0.6 um apart. In ``limiter`` they are joined by Metal1 at both sides, the gate by one
+straight Metal2 wire from the divider's gate track to the shunt's pad, and VDD by one Metal3 wire
+from the divider's VDD track over the gate strap to the drain strap.
 
 .. list-table:: Ports
    :header-rows: 1
 
-   * - port
+   * - cell
+     - port
      - layer
      - where
-   * - VDD
+   * - limiter_divider
+     - VDD, gate
      - Metal2
-     - the VDD track above the divider
-   * - VSS
+     - their upper tracks
+   * - limiter_divider
+     - VSS
      - Metal1
      - the substrate ring
+   * - limiter_shunt
+     - VDD
+     - Metal2
+     - the drain strap
+   * - limiter_shunt
+     - gate
+     - Metal2
+     - the pad below the gate strap
+   * - limiter_shunt
+     - VSS
+     - Metal1
+     - the substrate ring
+   * - limiter
+     - VDD
+     - Metal2
+     - the divider's VDD track
+   * - limiter
+     - VSS
+     - Metal1
+     - the shunt's ring
 
-``signoff run signoff/limiter.toml`` passes DRC, LVS (six devices and two ports) and
-extraction, with 176 fF of wiring capacitance, most of it from the 200 um bars'
-nodes to the substrate. The row ``shunt_1v9`` holds the limiter current at 1.9 V to at most 2 uA,
-the bridge's budget for it at 4.5 Vpp. The farthest N+ lies 5.5 um from a substrate tie
-(``python3 -m frontend.rules build/gds/limiter.gds``).
+.. list-table:: Drawn cells from ``signoff run signoff/limiter.toml``
+   :header-rows: 1
 
-.. list-table:: ``signoff sim signoff/limiter.toml knee --corner C``, extracted, nominal
+   * - cell
+     - size (um)
+     - area (um2)
+     - devices in LVS
+     - wiring (fF)
+   * - limiter_divider
+     - 15.6 by 210.8
+     - 3280
+     - 5 (two dummies dropped)
+     - 172
+   * - limiter_shunt
+     - 15.6 by 9.2
+     - 143
+     - 1
+     - 3.2
+   * - limiter
+     - 15.6 by 220.5
+     - 3431
+     - 6
+     - 177
+
+Most of the divider's capacitance is from the 200 um bars to the substrate. The farthest N+ lies
+3.6 um from a substrate tie (``python3 -m frontend.rules build/gds/limiter.gds``).
+
+The configuration lists the three cells, each with ``cells/limiter.sp`` as its schematic, and
+holds two rows on the extracted netlists at tt, ss_cold and ff_hot. The row ``shunt_1v9`` holds
+the limiter current at 1.9 V to at most 2 uA, the bridge's budget for it at 4.5 Vpp (testbench
+``knee``, on the extracted ``limiter``). The row ``loop_pm`` holds the loop testbench's
+``pm_deg`` to at least 45 degrees, the specification's limit for the limiter loop, on the
+extracted halves. Note that the idle whole limiter in the loop testbench is not needed where the
+halves are listed cells, as here: a copy of the deck without it ran at tt. A configuration that
+lists only ``limiter`` still needs it, because a schematic-only configuration of that kind
+refused the copy with "instantiates none of the cells".
+
+.. list-table:: ``signoff run signoff/limiter.toml``, extracted, nominal
    :header-rows: 1
 
    * - corner
-     - 1.5 V (uA)
      - 1.9 V (uA)
-     - 2.5 V (uA)
      - knee_v (V)
-     - CPU (s)
+     - VDD at 0.2 mA (V)
+     - dc_gain_db
+     - pm_deg
    * - tt
-     - 0.465
      - 0.608
-     - 1.65
      - 2.554
-     - 2.0
+     - 4.03
+     - -5.5
+     - 180
    * - ss_cold
-     - 0.318
      - 0.403
-     - 0.540
      - 3.122
-     - 2.1
+     - 4.33
+     - -4.4
+     - 180
    * - ff_hot
-     - 0.814
      - 1.704
-     - 13.1
      - 1.958
-     - 2.4
+     - 3.72
+     - -6.5
+     - 180
 
-The CPU column is the user and system time of the whole ``signoff sim`` command. The currents
-agree with the schematic figures above to the last digit given, because the extracted
-capacitance does not enter a DC sweep. The sf_hot corner and mismatch were not run on the drawn
-cell.
+These agree with the schematic figures above to the digits given. One ``signoff sim
+signoff/limiter.toml BENCH --corner ff_hot`` took 1.7 s of CPU (user and system) for ``knee`` and
+2.6 s for ``loop``. The sf_hot corner and mismatch were not run on the drawn cells.
 
 The fault ``limiter_divider_swap`` patches the table ``DIVIDER`` in the same way as the cell file,
-so the drawn cell still matches its schematic under the fault. In a copy of the project with the
-patch applied, ``signoff run signoff/limiter.toml --only drc,lvs,pex`` passed, and the extracted
-knee fell to 0.70 V at tt, 0.85 V at ss_cold and 0.55 V at ff_hot, with 1.86, 1.77 and 1.95 mA at
-1.9 V (``signoff sim ... knee``). The configuration plants the same fault and expects
-``shunt_1v9`` to catch it.
+so the drawn divider still matches its schematic under the fault. The swap puts VDD on a lower bar
+end, which gives VDD a Metal3 spine right of the row. The configuration plants the fault and
+expects ``shunt_1v9`` to catch it. In the fault's run of ``signoff run signoff/limiter.toml``
+(extracted ``limiter``) the knee fell to 0.70 V at tt, 0.85 V at ss_cold and 0.55 V at ff_hot,
+with 1.86, 1.77 and 1.95 mA at 1.9 V, and the fault was caught.

@@ -273,4 +273,106 @@ x_ss_hot_bcs is 308 mV against a 250 mV window, so recentring alone cannot mend 
 would need a current that does not follow the rhigh sheet, and we have not found one that keeps
 the temperature compensation. No mismatch run was made at the crossings.
 
-Nothing has been drawn for the present netlist yet.
+Layout
+------
+
+The layout script (``layout/por.py``) stacks the cell in three parts. The load's 19 bars
+(0.5 by 200 um) lie at the bottom, the divider's 17 bars (0.5 by 100 um) lie over them, and the
+detector rows stand above both on a substrate rail of their own. The rows are drawn as in the bias
+(the row code is shared with ``layout/bias.py``): NMOS below a channel of Metal3 tracks, PMOS in
+one well above it and, right of the well, the NMOS of the second stage and the output under a
+substrate rail. The cell is 219.9 by 93.2 um (20494 um2 in signoff's area figure), and the 200 um
+bars set its width.
+
+Each stack has a dummy bar at both ends. In the divider ``xr1``, the only segment above the tap,
+sits in the middle, so it shares its centroid with the sixteen below the tap. In the load the seven
+segments that ``xph`` shorts (``xl1`` to ``xl7``, at places 3, 6, 8, 9, 10, 12 and 15 of 0 to 18)
+share their centroid with the other twelve, so a linear gradient moves neither the trip ratio nor
+the hysteresis. The two strings have different lengths, so they are interleaved each within its
+own stack rather than in one array.
+
+The tables ``LOAD`` and ``DIVIDER`` list the bars from the bottom up with the net at the left and
+the right end of each, and the wiring is drawn from them alone. Along a chain of segments the two
+nets of each bar alternate between the ends, so both ends of a net lie on the same side. Each
+side has Metal2 columns, shared by nets whose bars do not overlap. The five nets that rise to the
+channel (VSS, VDD, ``tap``, ``load7`` and ``a``) each keep a column of their own, at the same place in
+both stacks, and climb on Metal4.
+
+The detector devices are placed as follows.
+
+* ``xmt`` is drawn as two halves of eight 2 um fingers with ``xmi`` and ``xmn`` between them, and a
+  2/2 um dummy at each end of the row.
+* ``xmc`` lies alone between two dummies of its own size (1 by 64 um), one below it and one above,
+  along its long sides. The dummies are tied on Metal1, gate and strips, to a VSS spine on their
+  right, so nothing of theirs crosses the drops of ``xmc``. One thick-oxide area covers the three.
+* ``xpb`` and ``xpb2`` stand side by side between two 4/2 um dummies in the well.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - where
+   * - VDD
+     - Metal1
+     - the well-tie rail on top
+   * - VSS
+     - Metal1
+     - the substrate rail under the detector rows
+   * - IB, POR_N
+     - Metal3
+     - their tracks
+
+``signoff run signoff/reset.toml`` passes DRC, LVS (24 devices after merging, on both sides)
+and extraction, with 872 fF of wiring capacitance, most of it from the bars to the substrate.
+The farthest N+ outside a well lies 8.0 um from a substrate tie (``python3 -m frontend.rules
+build/gds/por.gds``).
+
+The configuration ``signoff/reset.toml`` holds the drawn bias and reset together in one row,
+``release_ramp``, from the testbench ``reset_release``. That testbench is the rising half of
+``por``: the supply ramps to the corner's vdd in 1 ms through 1 kOhm onto 10 pF, the bias takes
+EN from VDD and feeds IB, and the reset drives a logic input. It runs with a 50 ns step limit in
+place of 5 ns. The row holds the release to 0.85 to 1.1 V.
+
+.. list-table:: ``signoff sim signoff/reset.toml reset_release --corner C``, nominal
+   :header-rows: 1
+
+   * - corner
+     - rise_v, extracted (V)
+     - rise_v, schematic (V)
+     - CPU, extracted (s)
+   * - tt
+     - 0.960
+     - 0.956
+     - 28.3
+   * - ss_cold
+     - 1.028
+     - 1.021
+     - 38.9
+   * - ff_hot
+     - 0.971
+     - 0.968
+     - 23.1
+
+The extracted figures are the same in ``signoff run signoff/reset.toml``, and the schematic ones
+come from the same command with ``--schematic``. They agree with the ``por`` testbench's figures
+above to within 1 mV, so the coarser step limit costs nothing here, and the extracted wiring
+raises the release by 3 to 7 mV. The CPU column is the user and system time of the whole
+``signoff sim`` command on the extracted cells (14 to 18 s on the schematic). The hysteresis, the falling supply, sf_hot and
+mismatch were not run on the drawn cells.
+
+The fault ``por_hyst_phase_load`` gives ``xph`` its gate from ``c`` in the cell file and in the
+table ``PMOS`` of the layout script alike. In a copy of the project with the patch applied, ``make
+layout CELLS="bias por"`` built, ``signoff run signoff/reset.toml --only drc,lvs`` passed, and
+with only the cell file patched LVS failed, as it must. The full run in that copy gave a release of
+0.875 V at tt, 0.964 V at ss_cold and 0.834 V at ff_hot (extracted), so ``release_ramp`` catches it
+at ff_hot. ``signoff run signoff/reset.toml`` plants it, and the bias's start-up fault, and
+reported both as caught.
+
+Layout failures met:
+
+* LVS short between ``load7`` and ``a``. Both rose from the right end of the load, and the shared
+  column put their risers on the same line. Rising nets now keep columns of their own.
+* LVS short between VDD and VSS. The load's VDD riser passed through the divider at the x of the
+  divider's VSS column and met the Metal4 of its stack. The rising nets' columns are now fixed by
+  net, the same in both stacks.

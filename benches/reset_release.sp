@@ -1,0 +1,28 @@
+reset release on a rising supply, bias and reset together
+
+* supply, up in 1 ms
+vsupply supply 0 pwl(0 0 1m {vdd})
+rsupply supply VDD 1k
+cstore VDD 0 10p
+
+xbias VDD 0 VDD IB bias
+xdut VDD 0 IB POR_N por
+
+* logic input
+xloadp logic POR_N VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+xloadn logic POR_N 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1
+
+.control
+tran 1u 1m 0 50n
+
+* POR_N against half the supply; a reset that never releases prints 0
+let level = v(POR_N) - 0.5*v(VDD)
+let t_rise = 0
+meas tran t_rise when level=0 rise=1 td=0.1m
+let rise_v = 0
+if t_rise > 0
+  meas tran rise_v find v(VDD) at=t_rise
+end
+print rise_v
+.endc
+.end
