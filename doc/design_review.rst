@@ -183,3 +183,57 @@ a check could not be judged or met as planned), *margin* (a row could be lost) o
      - margin
      - The reset is held over 30 samples at ss_cold, ff_hot and sf_hot too, as rows of our own.
      - those rows in signoff/frontend.toml
+
+Review of the new bias and reset
+--------------------------------
+
+The bias with its diode in strong inversion and the reset as a threshold detector with a resistor
+load (the third attempt of the bias and reset notes) were checked by a reading of the
+specification and of the two blocks' notes, netlists and testbenches alone, with runs of its own
+on the schematic. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The release follows the rhigh load's absolute value, so it leaves 0.85 to 1.1 V where the
+       resistor corner opposes the devices' corner: 1.112 V (ss, -40 C, bcs), 1.124 V (ss, 85 C,
+       bcs), 0.816 V (ff, 85 C, wcs). fs at 85 C with wcs passives reads 0.867 V, 0.860 V at worst
+       over 30 samples.
+     - blocks at crossings
+     - None yet. A load current that does not follow the sheet resistance is needed, because the
+       spread over the crossings (308 mV) exceeds the window (250 mV).
+     - the crossings note; listed in signoff/pending (crossings)
+   * - P2
+     - The reset does not assert while VDD falls through a carrier gap: at tt POR_N follows VDD
+       down, and after a 0.5 us gap (VDD down to 0.5 V) it never goes below VDD/2.
+     - blocks the reset's function (no locked row covers it)
+     - None yet: a fast supply-drop path, or a minimum reset pulse on recovery.
+     - listed in signoff/pending (reset_gap)
+   * - P3
+     - At ss_cold a 2 or 3 us gap takes VDD to a few mV and the reset never asserts: node b of the
+       second stage keeps about 0.5 V through the gap, because its only discharge device takes
+       its gate from a, which lags VDD through the 10 MOhm load. On recovery POR_N is high at
+       0.82 V while IB is 1.3 nA, before the bias has restarted.
+     - blocks the reset's function (no locked row covers it)
+     - Clear b while the bias start-up is armed (kick high), which needs kick as a port of the
+       bias. A larger capacitor on a alone only half helped in a trial.
+     - listed in signoff/pending (reset_gap)
+   * - P4
+     - With 45 kOhm and 10 pF VDD is 0.023 V after a 2 us gap at tt, so every reader gap of a
+       few us resets the logic.
+     - set by the specification
+     - None in these blocks. The datasheet states the hold-up.
+     - the model's gap sweep (not built yet, with the model)
+   * - P5
+     - EN held low for 1 us or less does not show on POR_N, 10 us low asserts it after 5.7 us, and
+       IB overshoots to 2.1 uA on every restart.
+     - cosmetic (EN is a test pin)
+     - Stated in the bias notes.
+     - the bias notes

@@ -230,3 +230,10 @@ Two layout failures were met on the way:
 * Cnt.b at the corners of the substrate ring. Where the rail's ptap abutted a side column's, the
   two PCells' contacts came closer than 0.18 um. The rail now ends 0.4 um short of each column,
   joined by its Metal1.
+
+EN as a test pin
+----------------
+
+EN held low for 1 us or less does not show on POR_N, and 10 us low asserts POR_N about 5.7 us
+after EN falls, at tt. On every restart IB overshoots to about 2.1 uA before it settles at 55 nA.
+These figures are from runs on the schematic made for the design review (P5).
