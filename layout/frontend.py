@@ -163,10 +163,11 @@ class Wiring:
                     points.add((x, y))
         return sorted(points, key=lambda point: (point[1], point[0]))
 
-    def spot(self, leaf, text, top, path=None):
+    def spot(self, leaf, text, top, path=None, span=None):
         """Centre and tier of the lowest clear stack on the port; path(x, y) gives the box of the
-        wire that must also be clear on top. The stack starts on the highest metal that the port's
-        net already reaches inside the leaf."""
+        wire that must also be clear on top, and span the x range in um that the centre must keep
+        to. The stack starts on the highest metal that the port's net already reaches inside the
+        leaf."""
         metal, shape = leaf.port(text)
         net = self.rising(leaf, metal, shape, top)
         for bottom in reversed(list(net)):
@@ -175,6 +176,8 @@ class Wiring:
                 sizes = footprints(bottom, top, side, single)
                 half = um(sizes[bottom])
                 for x, y in self.candidates(shape, half, inside=not single):
+                    if span is not None and not um(span[0]) <= x <= um(span[1]):
+                        continue
                     clear = True
                     for layer, size in sizes.items():
                         box = pya.Box(x - um(size), y - um(size), x + um(size), y + um(size))
@@ -225,10 +228,14 @@ class Wiring:
         self.drawn[layer].insert(pya.DBox(x1, y1, x2, y2).to_itype(self.canvas.layout.dbu))
 
     def drop(self, leaf, text, top, bus, width=2.0):
-        """Port up to metal top, then straight down onto a horizontal bus below the leaf."""
+        """Port up to metal top, then straight down onto a horizontal bus below the leaf.
+
+        The stack must stand over the bus's length. A leaf wider than the bus can otherwise take
+        a spot past the bus's end, and its net then meets the bus only through the substrate."""
         low = um(bus[1] + MARGIN[top] + 0.1)
+        span = (-BUS_HALF + width / 2, BUS_HALF - width / 2)
         x, y, kind = self.spot(leaf, text, top,
-                               lambda x, y: pya.Box(x - um(width / 2), low, x + um(width / 2), y))
+                               lambda x, y: pya.Box(x - um(width / 2), low, x + um(width / 2), y), span)
         dbu = self.canvas.layout.dbu
         self.wire(top, x * dbu - width / 2, bus[0], x * dbu + width / 2, y * dbu + width / 2)
         return kind

@@ -316,9 +316,9 @@ resistance):
      - 2 um stack from Metal2, 2.2 Ohm
    * - bias
      - one cut a level from Metal4, 12.3 Ohm
-     - one cut a level from Metal3, 20.2 Ohm
+     - one cut a level from Metal4, 11.2 Ohm
    * - por
-     - one cut a level from Metal1, 39.3 Ohm
+     - one cut a level from Metal4, 12.3 Ohm
      - one cut a level from Metal4, 11.2 Ohm
 
 Single cuts are enough for the microamps of bias and reset. At the 0.2 mA at which the loop bench
@@ -375,6 +375,13 @@ V3.a and V3.b1. The route's Via3 array now starts at the bridge's edge.
 over the port shape's bounding box. On the reset's VDD shape, which is not a rectangle, the
 lowest spot fell outside the metal, so the core's VDD missed the reset's whole VDD net and LVS
 reported an extra net. A pad off a rectangle must now lie inside the shape.
+
+**The reset's VSS drop past the bus.** The reset is 220 um wide and starts at x = 4 um, so it
+reaches past the right end of the supply buses at x = 118 um. The lowest clear spot on its VSS net
+was the load's right VSS riser at x = 218.8 um, and the drop came down beside the bus. The reset's
+VSS then met the core's VSS only through the substrate. Netgen still matched the netlists, but
+signoff's LVS failed on ``xmi`` as a device that reaches its net only through the substrate. A
+drop's stack must now stand over the buses' length, and the reset's VSS drop lands at x = 82.3 um.
 
 **Single-cut pads too small.** A stack of one cut a level draws Metal2 to Metal4 pads of 0.29 by
 0.29 um, under the 0.144 um2 minimum (M2.d to M4.d), so the script adds a 0.4 um square on each.
