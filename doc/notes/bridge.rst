@@ -285,9 +285,11 @@ mirrored.
    * - bias, then por above it
      - from x 4 and y 126 up, 5 um apart, each at the size it is built
 
-The core comes to about 238 by 220 um (52,300 um2) with the leaves as built now. doc/frontend.png is a render
-of build/gds/frontend.gds by layout/picture.py (``klayout -zz -r layout/picture.py`` with
-KLAYOUT_PATH set as for ``make layout``). VDD reaches the TopMetal2 bus
+The core comes to 342 by 259 um (88,400 um2, the area that ``signoff run signoff/core.toml``
+reports) with the leaves as built now, over the plan's 250 by 250 um. The reset, 220 um wide because
+of its 200 um load bars, reaches 106 um past the right end of the buses, and the area above the
+divider's right half is empty. doc/frontend.png is a render of build/gds/frontend.gds by
+layout/picture.py (``make picture``). VDD reaches the TopMetal2 bus
 from the capacitors' top plates and VSS reaches the TopMetal1 bus from their bottom plates. Every
 other leaf is joined to the buses by a via stack on its labelled VDD or VSS net and a straight
 wire down, VDD on TopMetal2 and VSS on TopMetal1. The script follows the port's net up through
