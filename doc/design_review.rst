@@ -143,8 +143,9 @@ a check could not be judged or met as planned), *margin* (a row could be lost) o
    * - L3
      - CI took 50.6 minutes before anything was extracted.
      - margin
-     - No stand-in, shorter reset ramps, a shorter gap bench, the 6 Vpp rows without load from a
-       preset supply, and extracted netlists with parallel fingers merged.
+     - No stand-in; the reset testbench at a 100 ns step limit (was 5 ns), its 1 ms ramps kept
+       because 200 us ramps move the hysteresis by 35 to 51 mV; a shorter gap bench; the 6 Vpp
+       rows without load from a preset supply; extracted netlists with parallel fingers merged.
      - the budget table of the simulation notes; CI's own time, which .ci/run prints
    * - L4
      - Every 6 Vpp run read its highest supply at its last point, so without the logic load the

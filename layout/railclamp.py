@@ -86,6 +86,22 @@ def to_height(canvas, strips, y):
         canvas.box("Metal1", strip[0], min(strip[1], y), strip[2], max(strip[3], y))
 
 
+def device_row(canvas, wiring, kind, devices, cursor, y, gate_side, rail_y):
+    """Places devices left to right from cursor, 3 um apart, sources strapped to the rail at
+    rail_y, drains strapped across their middle and dropped to their net; returns the cursor
+    past the last device."""
+    for _, drain, gate_net, size in devices:
+        device = Transistor(canvas, kind, cursor, y, gate_side=gate_side, **size)
+        to_height(canvas, device.sources, rail_y)
+        middle = middle_of(device)
+        wiring.strap(drain, device.drains, middle)
+        last = device.drains[-1]
+        wiring.drop(drain, (last[0] + last[2]) / 2, middle, from_metal1=False)
+        wiring.drop(gate_net, *gate_tab(canvas, device))
+        cursor = device.active[2] + 3.0
+    return cursor
+
+
 def draw():
     canvas = Canvas("railclamp")
     wiring = Wiring(canvas)
@@ -152,15 +168,7 @@ def draw():
         ("xhn", "hold", "timer", dict(w="0.5u", l="0.45u", ng=1)),
         ("xgn", "gate", "timer", dict(w="20u", l="0.45u", ng=4)),
     ]
-    for _, drain, gate_net, size in nmos_row:
-        device = Transistor(canvas, "nmosHV", cursor, LOWER_Y, gate_side="top", **size)
-        to_height(canvas, device.sources, LOWER_RAIL_Y + 1.0)
-        middle = middle_of(device)
-        wiring.strap(drain, device.drains, middle)
-        last = device.drains[-1]
-        wiring.drop(drain, (last[0] + last[2]) / 2, middle, from_metal1=False)
-        wiring.drop(gate_net, *gate_tab(canvas, device))
-        cursor = device.active[2] + 3.0
+    cursor = device_row(canvas, wiring, "nmosHV", nmos_row, cursor, LOWER_Y, "top", LOWER_RAIL_Y + 1.0)
 
     holddown = canvas.pcell("rppd", w="2u", l="3.85u", b=0)
     canvas.place(holddown, cursor, LOWER_Y)
@@ -202,15 +210,7 @@ def draw():
         ("xhp", "hold", "timer", dict(w="1u", l="0.4u", ng=1)),
         ("xgp", "gate", "timer", dict(w="200u", l="0.4u", ng=20)),
     ]
-    for _, drain, gate_net, size in pmos_row:
-        device = Transistor(canvas, "pmosHV", cursor, UPPER_Y, gate_side="bottom", **size)
-        to_height(canvas, device.sources, UPPER_RAIL_Y + 0.5)
-        middle = middle_of(device)
-        wiring.strap(drain, device.drains, middle)
-        last = device.drains[-1]
-        wiring.drop(drain, (last[0] + last[2]) / 2, middle, from_metal1=False)
-        wiring.drop(gate_net, *gate_tab(canvas, device))
-        cursor = device.active[2] + 3.0
+    cursor = device_row(canvas, wiring, "pmosHV", pmos_row, cursor, UPPER_Y, "bottom", UPPER_RAIL_Y + 0.5)
     well_right = cursor - 2.0
     canvas.place(canvas.pcell("ntap1", w=f"{well_right - well_left - 1.0:.2f}u", l="1u"), well_left + 0.5, UPPER_RAIL_Y)
     canvas.box("Metal1", well_left, UPPER_RAIL_Y, well_right, UPPER_RAIL_Y + 1.0)

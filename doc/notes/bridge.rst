@@ -362,6 +362,66 @@ capacitance. RF2 reads 0.3 fF
 more than RF1, which is MN1's gate crossing on Metal1 against MN2's on Metal2. The bench takes
 1.5 s of CPU a corner.
 
+Whole front end, schematic and extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The carrier testbench on the whole front end at 4.5 Vpp, read over the last 400 carrier periods
+of 4 us. The extracted figures come from CI's ``signoff run signoff/frontend.toml`` on a clean
+clone (extracted core, 0.185 Ohm of pin route in series with each pin), the schematic ones from
+``signoff sim signoff/frontend.toml carrier --corner C --schematic`` on the same sources (the
+schematic with its estimated wire loads and the same pin route resistance).
+
+.. list-table:: Carrier at 4.5 Vpp
+   :header-rows: 1
+
+   * - figure
+     - tt, schematic
+     - tt, extracted
+     - ss_cold, schematic
+     - ss_cold, extracted
+   * - supply (V), at least 1.2
+     - 1.317
+     - 1.302
+     - 1.251
+     - 1.236
+   * - efficiency (%), at least 25
+     - 31.2
+     - 31.7
+     - 28.7
+     - 29.1
+   * - port power (uW)
+     - 123.4
+     - 118.9
+     - 121.3
+     - 116.5
+   * - load power (uW)
+     - 38.5
+     - 37.7
+     - 34.8
+     - 33.9
+   * - time to 1.1 V (us)
+     - 1.14
+     - 1.15
+     - 1.19
+     - 1.20
+   * - reset release (us)
+     - 1.44
+     - 1.55
+     - 1.61
+     - 1.87
+   * - CPU of the run (s)
+     - 406
+     - 716
+     - 442
+     - 1068
+
+The extraction costs 15 mV of supply at both corners. The efficiency reads 0.4 to 0.5 points
+higher on the extracted core, because the port power falls by 4.5 to 4.8 uW, more than the load
+power; the bridge alone shows the same (above), and we have not traced it further. The reset
+releases 0.1 to 0.26 us later on the extracted bias and reset. The CPU of the schematic runs is
+from ``time`` on an otherwise idle machine, that of the extracted runs from the file times of CI's
+run folders with 8 runs on 8 cores.
+
 Failures in the layout
 ~~~~~~~~~~~~~~~~~~~~~~
 

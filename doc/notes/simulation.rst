@@ -121,3 +121,107 @@ supply is at its highest, so the testbench holds EN low.
 The 1.5 us reading at sf_hot is within 1 mV of the 4 us run, whose drift at the end was
 0.03 mV/us. The 6 Vpp onset run with the logic load drifted 7.8 mV/us at 2 us at sf_hot
 (1.927 V), so its reading is within a few mV of its level too.
+
+Budget of CI
+------------
+
+The table gives every run of CI on a clean clone of the final state of this layout work (`.ci/run`
+with an empty HOME on 8 cores, exit 0). The time of a run is the time from signoff writing its deck
+to ngspice's last line of log, read from the file times of each run folder. signoff keeps 8 runs
+going on 8 cores, one thread each, so this is close to each run's CPU time: the runs add up to
+412 minutes, and the shell's ``time`` gave 414 minutes of user CPU for the whole of CI.
+
+.. list-table:: Runs of CI and their time
+   :header-rows: 1
+
+   * - configuration, testbench
+     - netlist
+     - runs
+     - s a run, mean (largest)
+     - CPU (min)
+   * - frontend, carrier (4 us onset at 4.5 Vpp)
+     - extracted core
+     - 4
+     - 800 (1068, ss_cold)
+     - 53.3
+   * - frontend, overdrive (2 us onset at 6 Vpp)
+     - extracted core
+     - 24: 4 corners, 20 samples at ff_hot
+     - 362 (592, ss_cold)
+     - 144.7
+   * - frontend, settled (1.5 us at 6 Vpp from 2.0 V)
+     - extracted core
+     - 24: 4 corners, 20 samples at sf_hot
+     - 227 (263)
+     - 90.7
+   * - frontend, gap (2.7 us)
+     - extracted core
+     - 8: 4 corners, 4.5 and 6 Vpp
+     - 266 (289)
+     - 35.4
+   * - frontend, weak
+     - extracted core
+     - 1
+     - 388
+     - 6.5
+   * - frontend, por (1 ms ramps)
+     - extracted bias and reset
+     - 124: 4 corners, 30 samples at each corner
+     - 18.5 (26)
+     - 38.3
+   * - frontend, trip
+     - extracted bias and reset
+     - 4
+     - 157 (273)
+     - 10.5
+   * - frontend, bias, loop, iq
+     - extracted cells
+     - 9
+     - 16 at most
+     - 1.1
+   * - frontend, fault limiter_divider_swap (row job_tt)
+     - extracted core, rebuilt
+     - 1
+     - 637
+     - 10.6
+   * - frontend, faults por_hyst_phase_load and bias_startup_gate
+     - extracted bias and reset, rebuilt
+     - 8
+     - 20
+     - 2.6
+   * - schematic, share (1.5 us at 4.5 Vpp)
+     - schematic
+     - 4
+     - 155 (165)
+     - 10.3
+   * - reset, with its two faults
+     - extracted bias and reset
+     - 9
+     - 28 (34)
+     - 4.2
+   * - bridge, railclamp, core, limiter, pinclamp
+     - extracted cells
+     - 21
+     - 46 at most
+     - 4.0
+
+CI's own time was 68 min 17 s (real) and 414 min of user CPU, of which ``signoff run
+signoff/frontend.toml`` took 51 min for its rows and 11 min for its faults, and the layout, the
+extraction, the merge, the rules and the leaf configurations about 6 min. This is 2.3 times the
+30 minutes that CI aims at, and the item ci_time in signoff/pending keeps it open.
+
+The four RF testbenches on the extracted core take 324 of the 412 minutes; alone they need 41
+minutes on 8 cores. The 40 mismatch samples of the limiter rows (overdrive at ff_hot, settled at
+sf_hot) take about 190 minutes of that. The extraction doubles the cost of the whole front end: the
+carrier run at tt took 716 s on the extracted core against 406 s on the schematic, and 1068 s
+against 442 s at ss_cold (see the bridge notes).
+
+The model that follows adds, by an estimate from the costs above and not yet a measurement, one
+model run a corner: about 20 runs of the bridge alone from a preset supply (some 15 s each), the
+limiter and quiescent sweeps (seconds), and six runs of the whole extracted front end from near
+steady state, about 1 us each (some 180 s each), so about 25 minutes of CPU a corner, 100 minutes
+for the four corners, and as much again for the model fault if its row holds at every corner.
+That puts CI near 85 minutes on 8 cores unless the RF testbenches get cheaper. Ways that keep the
+figures: a step limit larger than 1/50 of the carrier period where a run shows the figures move
+less than their margin allows, and a bias and a reset whose nodes do not follow the carrier
+ripple. Neither has been tried yet.

@@ -34,44 +34,60 @@ rather than two.
 
 ## Results
 
-Every figure below is from the schematic (sg13_hv transistors and the PDK's passives, with the top
-level's estimated wire loads). The reset, bias, iq and mismatch figures come from CI's `signoff
-run signoff/frontend.toml`; the carrier, overdrive and loop figures come from CI's stand-in runs,
-`signoff sim signoff/frontend.toml carrier overdrive loop --corner C`, one corner at a time. The
-substrate share, the gap rows and the mismatch run without the logic load come from `signoff sim
-signoff/frontend.toml B --corner C` with B the bench named in the table, run while building them;
-CI's `signoff run` holds the same rows at every corner. Nothing has been drawn or extracted yet, and no
-figure comes from a model.
+Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME (exit 0,
+68 min on 8 cores). Unless its line says otherwise, a figure is from the extracted layout: Magic's
+extraction of the drawn cells (capacitance only, parallel fingers merged), with 0.185 Ohm of pin
+route in series with each pin on the antenna fixture. The whole-front-end rows ran on the
+extracted core, and the reset rows on the extracted bias and reset, in `signoff run
+signoff/frontend.toml`. The specification holds the reset on the schematic; its rows ran here on
+the extracted cells instead. No figure comes from a model yet.
 
-| figure | limit | tt | ss_cold | ff_hot | sf_hot | bench |
+| figure | limit | tt | ss_cold | ff_hot | sf_hot | testbench |
 |---|---|---|---|---|---|---|
-| supply at 4.5 Vpp, reset released (V) | at least 1.2 | 1.314 | 1.248 | 1.380 | 1.366 | carrier |
-| efficiency at 4.5 Vpp (%) | at least 25 | 31.3 | 28.8 | 33.4 | 35.5 | carrier |
-| time to 1.1 V after onset (us) | at most 2 | 1.14 | 1.19 | 1.09 | 1.11 | carrier |
-| reset release after onset (us) | | 2.11 | 2.40 | 1.93 | 2.22 | carrier |
-| rail clamp gate peak from onset (V) | at most 0.3 | 0.003 | 0.003 | 0.002 | 0.003 | carrier |
-| substrate share of the rectified current at 4.5 Vpp (%) | at most 10 | 0.0004 | 0.00007 | 0.001 | 0.002 | carrier |
-| rail clamp gate after a 2 us gap, 4.5 Vpp (V) | at most 0.3 | 0.039 | 0.037 | 0.041 | 0.039 | gap |
-| the same at 6 Vpp (V) | at most 0.3 | 0.075 | 0.075 | 0.077 | 0.074 | gap |
-| highest supply at 6 Vpp (V) | at most 2.5 | 1.873 | 1.810 | 1.936 | 1.921 | overdrive |
-| the same without logic load (V) | at most 2.5 | 2.089 | 2.014 | 2.137 | 2.152 | overdrive |
-| largest terminal pair at 6 Vpp (V) | at most 3.3 | 2.878 | 2.871 | 2.882 | 2.889 | overdrive |
-| the same without logic load (V) | at most 3.3 | 2.910 | 2.903 | 2.909 | 2.920 | overdrive |
-| reset release on a slow ramp (V) | 0.85 to 1.1 | 0.956 | 0.991 | 0.933 | 1.003 | por |
-| reset hysteresis (mV) | at least 50 | 120 | 127 | 119 | 128 | por |
-| bias start-up (us) | at most 10 | 4.33 | 5.35 | 3.12 | 3.49 | bias |
+| supply at 4.5 Vpp, reset released (V) | at least 1.2 | 1.302 | 1.236 | 1.370 | 1.355 | carrier |
+| efficiency at 4.5 Vpp (%) | at least 25 | 31.7 | 29.1 | 33.8 | 36.0 | carrier |
+| time to 1.1 V after onset (us) | at most 2 | 1.15 | 1.20 | 1.10 | 1.12 | carrier |
+| reset release after onset (us) | | 1.55 | 1.87 | 1.44 | 1.49 | carrier |
+| supply at the reset's release in onset (V), own row | at least 0.85 | 1.282 | 1.223 | 1.336 | 1.329 | carrier |
+| rail clamp gate peak from onset (V) | at most 0.3 | 0.0025 | 0.0029 | 0.0021 | 0.0025 | carrier |
+| rail clamp gate after a 2 us gap, 4.5 Vpp (V), own row | at most 0.3 | 0.036 | 0.035 | 0.039 | 0.037 | gap |
+| the same at 6 Vpp (V), own row | at most 0.3 | 0.072 | 0.072 | 0.073 | 0.071 | gap |
+| highest supply at 6 Vpp, onset (V) | at most 2.5 | 1.860 | 1.797 | 1.925 | 1.909 | overdrive |
+| largest terminal pair at 6 Vpp, onset (V) | at most 3.3 | 2.885 | 2.878 | 2.889 | 2.896 | overdrive |
+| settled supply at 6 Vpp, no logic load, EN low (V), own row | at most 2.5 | 2.107 | 2.031 | 2.141 | 2.172 | settled |
+| the same, largest terminal pair (V), own row | at most 3.3 | 2.917 | 2.911 | 2.917 | 2.938 | settled |
+| reset release on a 1 ms ramp (V) | 0.85 to 1.1 | 0.960 | 1.028 | 0.971 | 0.980 | por |
+| reset hysteresis (mV) | at least 50 | 117 | 154 | 155 | 137 | por |
+| release moved by half the bias current (mV), own row | at most 30 | 3.5 | 2.3 | 25.9 | 14.2 | trip |
+| release moved by twice the bias current (mV), own row | at most 30 | 1.7 | 1.1 | 13.3 | 6.6 | trip |
+| bias start-up, worst of a 1 us and a 1 ms ramp (us) | at most 10 | 6.49 | 9.14 | 5.05 | 5.47 | bias |
 | limiter loop phase margin (deg) | at least 45 | 180 | 180 | 180 | 180 | loop |
-| quiescent current at 1.5 V (uA) | at most 3 | 1.09 | | | | iq |
-| supply at 3.5 Vpp (V), stretch | at least 1.0 | 0.943 | | | | weak |
+| quiescent current at 1.5 V (uA) | at most 3 | 1.13 | | | | iq |
+| substrate share of the rectified current at 4.5 Vpp (%), schematic, own row | at most 10 | 0.0004 | 0.00007 | 0.0010 | 0.0020 | share (signoff/schematic.toml) |
+| supply at 3.5 Vpp (V), stretch | at least 1.0 | 0.930 | | | | weak |
+| efficiency at 4.5 Vpp (%), stretch | at least 35 | 31.7 | | | | carrier |
 
-The limiter's loop gain stays below 0 dB at its 0.2 mA bias point (-4.3 to -6.7 dB), so the
-margin reads 180 degrees. Over 20 mismatch samples at ff_hot the highest supply at 6 Vpp stays
-within 1.932 to 1.939 V and the largest pair within 2.881 to 2.883 V. Without the logic load,
-over 20 samples at sf_hot, the supply stays within 2.141 to 2.164 V and the pair within 2.918 to
-2.921 V. The gap bench starts from 1.3 V, cuts the carrier for 2 us, in which VDD falls to 0.03 to
-0.08 V, and brings it back at full amplitude at once. Over 30 mismatch samples at
-tt the reset releases anywhere from 0.67 to 1.37 V, which misses the specification; that row and
-every part not built yet are listed with their reasons in signoff/pending.
+Over the mismatch runs (extracted, same CI run):
+
+| figure | limit | samples | least | greatest | testbench |
+|---|---|---|---|---|---|
+| highest supply at 6 Vpp, onset (V) | at most 2.5 | 20 at ff_hot | 1.924 | 1.926 | overdrive |
+| largest terminal pair at 6 Vpp, onset (V) | at most 3.3 | 20 at ff_hot | 2.887 | 2.890 | overdrive |
+| settled supply at 6 Vpp, no logic load (V), own row | at most 2.5 | 20 at sf_hot | 2.172 | 2.174 | settled |
+| the same, largest terminal pair (V), own row | at most 3.3 | 20 at sf_hot | 2.936 | 2.945 | settled |
+| reset release (V) | 0.85 to 1.1 | 30 at tt | 0.955 | 0.965 | por |
+| reset hysteresis (mV) | at least 50 | 30 at tt | 115 | 121 | por |
+| reset release (V), own row | 0.85 to 1.1 | 30 at each of ss_cold, ff_hot, sf_hot | 0.959 | 1.034 | por |
+| reset hysteresis (mV), own row | at least 50 | 30 at each of ss_cold, ff_hot, sf_hot | 134 | 172 | por |
+
+The limiter's loop gain stays below 0 dB at its 0.2 mA bias point, so its margin reads 180
+degrees, and at 6 Vpp the supply is held under 2.5 V by the bridge's own drop rather than by the
+limiter (see the limiter notes). Each drawn leaf also passed DRC, LVS and a short row of its own in
+the same CI run, at tt, ss_cold and ff_hot: the bridge alone gives 1.243 to 1.380 V into 45 kOhm
+at 4.5 Vpp, the extracted capacitances of RF1 and RF2 differ by 0.31% at most (limit 2%), and the
+figures of the pin clamps, the rail clamp, the limiter and the reset are in their configurations'
+tables under build/signoff. The four planted faults were caught. What is still open, the model
+among it, is listed with its reason in signoff/pending, which CI prints.
 
 ## Getting started
 
