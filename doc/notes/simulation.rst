@@ -207,7 +207,9 @@ going on 8 cores, one thread each, so this is close to each run's CPU time: the 
 
 CI's own time was 68 min 17 s (real) and 414 min of user CPU, of which ``signoff run
 signoff/frontend.toml`` took 51 min for its rows and 11 min for its faults, and the layout, the
-extraction, the merge, the rules and the leaf configurations about 6 min. This is 2.3 times the
+extraction, the merge, the rules and the leaf configurations about 6 min. A second clean-clone run, after
+only notes and a layout script change that leaves the GDS identical, took 69 min 38 s and 422
+min of user CPU and printed the same figures. This is 2.3 times the
 30 minutes that CI aims at, and the item ci_time in signoff/pending keeps it open.
 
 The four RF testbenches on the extracted core take 324 of the 412 minutes; alone they need 41
