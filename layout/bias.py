@@ -1,18 +1,11 @@
 # Beta-multiplier bias: matched NMOS below a Metal3 channel, PMOS and the start-up above it
-from common import METALS, Canvas, Transistor
+from common import Canvas, Transistor, filled_stack
 
 GAP = 2.5
 RAIL = 1.5
 PITCH = 0.9
 DROP = 0.15
 WELL_SPACE = 3.0
-
-
-def stack(canvas, bottom, top, x1, y1, x2, y2):
-    """Via stack with its in-between metals filling the whole box, for their minimum area."""
-    canvas.via(bottom, top, x1, y1, x2, y2)
-    for layer in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
-        canvas.box(layer, x1, y1, x2, y2)
 
 
 def height(*groups):
@@ -46,7 +39,7 @@ class Rows:
             self.canvas.box("Metal2", x - DROP, min(y, track) - 0.2, x + DROP, max(y, track) + 0.2)
             self.canvas.via("Metal2", "Metal3", x - DROP, track - 0.2, x + DROP, track + 0.2)
         else:
-            stack(self.canvas, "Metal1", "Metal4", x - DROP, y - 0.25, x + DROP, y + 0.25)
+            filled_stack(self.canvas, "Metal1", "Metal4", x - DROP, y - 0.25, x + DROP, y + 0.25)
             self.canvas.box("Metal4", x - DROP, min(y, track) - 0.25, x + DROP, max(y, track) + 0.25)
             self.canvas.via("Metal3", "Metal4", x - DROP, track - 0.2, x + DROP, track + 0.2)
         for other, spots in self.reach.items():
@@ -88,7 +81,7 @@ class Rows:
     def to_track(self, net, x, y):
         """Metal4 from a rail's Metal1 at (x, y) to the net's track."""
         track = self.tracks[net]
-        stack(self.canvas, "Metal1", "Metal4", x - DROP, y - 0.25, x + DROP, y + 0.25)
+        filled_stack(self.canvas, "Metal1", "Metal4", x - DROP, y - 0.25, x + DROP, y + 0.25)
         self.canvas.box("Metal4", x - DROP, min(y, track) - 0.25, x + DROP, max(y, track) + 0.25)
         self.canvas.via("Metal3", "Metal4", x - DROP, track - 0.2, x + DROP, track + 0.2)
         self.reach[net].append((x, "Metal4"))
@@ -107,7 +100,7 @@ class Rows:
             canvas.place(canvas.pcell("ptap1", w="1u", l=f"{top - base:.2f}u"), x, base)
             canvas.box("Metal1", x, base, x + 1.0, top)
         y = self.tracks["VSS"]
-        stack(canvas, "Metal1", "Metal3", 0.1, y - 0.25, 0.9, y + 0.25)
+        filled_stack(canvas, "Metal1", "Metal3", 0.1, y - 0.25, 0.9, y + 0.25)
         self.reach["VSS"].append((0.5, "Metal2"))
 
         # upper rails: well tie over the PMOS, substrate tie over the upper NMOS
@@ -203,9 +196,9 @@ def pair(rows, x):
             if (row, column) == (1, 1):
                 canvas.box("Metal1", unit.strips[1][0], top - 0.2, unit.strips[1][2], gate[3])
                 rail = rows.base + RAIL / 2
-                stack(canvas, "Metal1", "Metal4", source - DROP, middle - 0.25, source + DROP, middle + 0.25)
+                filled_stack(canvas, "Metal1", "Metal4", source - DROP, middle - 0.25, source + DROP, middle + 0.25)
                 canvas.box("Metal4", source - DROP, rail - 0.25, source + DROP, middle + 0.25)
-                stack(canvas, "Metal1", "Metal4", source - DROP, rail - 0.25, source + DROP, rail + 0.25)
+                filled_stack(canvas, "Metal1", "Metal4", source - DROP, rail - 0.25, source + DROP, rail + 0.25)
                 continue
             canvas.via("Metal1", "Metal2", source - DROP, bottom + 0.15, source + DROP, bottom + 0.45)
             canvas.via("Metal1", "Metal2", drain - DROP, top - 0.45, drain + DROP, top - 0.15)

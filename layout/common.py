@@ -140,6 +140,13 @@ def stack(canvas, bottom, top, x1, y1, x2, y2):
     return params
 
 
+def filled_stack(canvas, bottom, top, x1, y1, x2, y2):
+    """Via stack with its in-between metals filling the whole box, for their minimum area."""
+    canvas.via(bottom, top, x1, y1, x2, y2)
+    for layer in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
+        canvas.box(layer, x1, y1, x2, y2)
+
+
 def tap_strip(canvas, x1, y1, x2, y2, well=False):
     """Straight tie: Activ under Metal1 with a contact array, P+ to the substrate or, with well,
     N+ in an NWell of 0.4 um margin (outside ThickGateOx)."""

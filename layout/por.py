@@ -1,6 +1,6 @@
 # Power-on reset: the load and the divider as stacks of rhigh bars, the detector rows above them
-from bias import DROP, GAP, RAIL, WELL_SPACE, Rows, height, stack
-from common import Canvas, Transistor
+from bias import DROP, GAP, RAIL, WELL_SPACE, Rows, height
+from common import Canvas, Transistor, filled_stack
 
 # bars bottom to top, with the nets on their left and right ends
 # xr1, the only segment above the tap, sits in the middle of the divider, so it shares its
@@ -189,7 +189,7 @@ def draw():
                (("VDD", "left"), ("load7", "right"), ("a", "right"), ("VSS", "left"), ("VSS", "right"))]
     for net, (x, y) in risers:
         track = rows.tracks[net]
-        stack(canvas, "Metal2", "Metal4", x - DROP, y - 0.25, x + DROP, y + 0.25)
+        filled_stack(canvas, "Metal2", "Metal4", x - DROP, y - 0.25, x + DROP, y + 0.25)
         canvas.box("Metal4", x - DROP, y - 0.25, x + DROP, track + 0.25)
         canvas.via("Metal3", "Metal4", x - DROP, track - 0.2, x + DROP, track + 0.2)
         rows.reach[net].append((x, "Metal4"))

@@ -1,5 +1,5 @@
 # RC-triggered rail clamp: clamp and gate MIM at the bottom, the trigger chain in two rows above
-from common import METALS, Canvas, Transistor
+from common import Canvas, Transistor, filled_stack
 
 # Metal3 channel between the NMOS row and the PMOS row, lowest track first
 TRACKS = ["gate", "rc", "trig", "timer", "hold", "VSS", "VDD", "top", "stack1", "stack2"]
@@ -62,14 +62,6 @@ class Wiring:
                     raise RuntimeError(f"Metal2 of {net} and {other} too close at {box} and {second}")
 
 
-def stack(canvas, bottom, top, x1, y1, x2, y2):
-    """Via stack with its in-between metals filling the whole box, for their minimum area."""
-    canvas.via(bottom, top, x1, y1, x2, y2)
-    inner = METALS[METALS.index(bottom) + 1:METALS.index(top)]
-    for layer in inner:
-        canvas.box(layer, x1, y1, x2, y2)
-
-
 def gate_tab(canvas, device):
     """Metal1 from the gate strap out past the left strip; returns the point for a drop."""
     left, bottom, _, top = device.gate
@@ -119,7 +111,7 @@ def draw():
     canvas.box("Metal1", 0, 0, 1, vss_top)
     canvas.box("Metal1", RIGHT + 0.5, 0, RIGHT + 1.5, LOWER_RAIL_Y + 1.5)
     track = wiring.tracks["VSS"]
-    stack(canvas, "Metal1", "Metal3", 0.05, track - 0.25, 0.95, track + 0.25)
+    filled_stack(canvas, "Metal1", "Metal3", 0.05, track - 0.25, 0.95, track + 0.25)
     wiring.reach["VSS"].append(0.5)
 
     # clamp, sources down into the rail, drains on a Metal2 and Metal3 bus (VDD)
@@ -137,15 +129,15 @@ def draw():
     cap = canvas.pcell("cmim", w="28u", l="28u")
     canvas.place(cap, CAP_X, 1.0)
     canvas.box("TopMetal1", CAP_X + 27.0, bus_bottom, RIGHT - 1.0, bus_top)
-    stack(canvas, "Metal3", "TopMetal1", CAP_X + 30.0, bus_bottom + 1.0, RIGHT - 1.0, bus_top - 1.0)
+    filled_stack(canvas, "Metal3", "TopMetal1", CAP_X + 30.0, bus_bottom + 1.0, RIGHT - 1.0, bus_top - 1.0)
     gate = clamp.gate
     canvas.box("Metal1", gate[2], gate[1], CAP_X - 1.0, gate[3] + 0.3)
-    stack(canvas, "Metal1", "Metal5", CAP_X - 2.5, gate[1] - 0.3, CAP_X - 1.0, gate[3] + 0.3)
+    filled_stack(canvas, "Metal1", "Metal5", CAP_X - 2.5, gate[1] - 0.3, CAP_X - 1.0, gate[3] + 0.3)
     canvas.box("Metal5", CAP_X - 2.5, gate[1] - 0.3, CAP_X, gate[3] + 0.3)
 
     # clamp gate up to the channel on Metal3
     x = gate[0] + 0.5
-    stack(canvas, "Metal1", "Metal3", x - 0.2, gate[1] - 0.2, x + 0.2, gate[3] + 0.2)
+    filled_stack(canvas, "Metal1", "Metal3", x - 0.2, gate[1] - 0.2, x + 0.2, gate[3] + 0.2)
     canvas.box("Metal3", x - 0.2, gate[1], x + 0.2, wiring.tracks["gate"])
     wiring.reach["gate"].append(x)
 
@@ -220,7 +212,7 @@ def draw():
     strap = (well_left + 0.5, well_left + 2.5)
     canvas.box("Metal4", strap[0], bus_bottom, strap[1], UPPER_RAIL_Y + 1.0)
     canvas.via("Metal3", "Metal4", strap[0], bus_bottom + 0.5, strap[1], bus_top - 0.5)
-    stack(canvas, "Metal1", "Metal4", strap[0], UPPER_RAIL_Y, strap[1], UPPER_RAIL_Y + 1.0)
+    filled_stack(canvas, "Metal1", "Metal4", strap[0], UPPER_RAIL_Y, strap[1], UPPER_RAIL_Y + 1.0)
     track = wiring.tracks["VDD"]
     canvas.via("Metal3", "Metal4", strap[0], track - 0.2, strap[1], track + 0.2)
     wiring.reach["VDD"].append(strap[0] + 1.0)
