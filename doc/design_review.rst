@@ -144,7 +144,7 @@ a check could not be judged or met as planned), *margin* (a row could be lost) o
      - CI took 50.6 minutes before anything was extracted.
      - margin
      - No stand-in; the reset testbench at a 100 ns step limit (was 5 ns), its 1 ms ramps kept
-       because 200 us ramps move the hysteresis by 35 to 51 mV; a shorter gap bench; the 6 Vpp
+       because 200 us ramps move the hysteresis by 35 to 51 mV (reset notes, schematic runs of our own); a shorter gap bench; the 6 Vpp
        rows without load from a preset supply; extracted netlists with parallel fingers merged.
      - the budget table of the simulation notes; CI's own time, which .ci/run prints
    * - L4

@@ -133,7 +133,8 @@ gave 6.7 dB at DC and a margin of 88 degrees. Note that 0.2 mA is reached only a
 of supply, above the operating range, so the row describes a bias point that this limiter never
 meets in use.
 
-At 6 Vpp the limiter does little. Its knee spreads from 1.96 V (ff_hot) to 3.12 V (ss_cold), and
+At 6 Vpp the limiter does little. Its knee spreads from 1.96 V (ff_hot) to 3.12 V (ss_cold) (testbench
+knee, schematic, table above; the extracted figures are the same to 10 mV), and
 the 2.5 V limit is held by the bridge's own drop: the settled supply without the logic load is
 2.05 to 2.19 V over the four corners (testbench settled, schematic, see the simulation notes), and
 the limiter sinks under 10 uA there.
