@@ -45,5 +45,10 @@ if rise_v > 0
 end
 
 print rise_v hyst_mv
+
+* waveform for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata por.dat v(VDD) v(POR_N)
 .endc
 .end
