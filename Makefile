@@ -7,7 +7,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS_DRAWN := bridge pinclamp railclamp limiter_divider limiter_shunt limiter bias por frontend
 
-.PHONY: all test carrier sim signoff pending layout picture extract crossings clean
+.PHONY: all test carrier sim signoff pending layout picture extract crossings plots clean
 
 all: test
 
@@ -46,6 +46,13 @@ crossings:
 	for bench in bridge_supply pinclamp_forward clamp knee por bias; do \
 	  signoff sim $(CROSSINGS) $$bench --corner $$corners --out build/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# the datasheet's plots into doc/plots from a build folder, for example
+# make plots BUILD=../clean/build PLOTS="startup reset"
+BUILD ?= build
+PLOTS ?= startup reset supply efficiency
+plots:
+	python3 -m frontend.plots $(BUILD) --only $(PLOTS)
 
 signoff:
 	signoff run $(CONFIG)
