@@ -1,0 +1,395 @@
+UHF RFID power front end
+========================
+
+This IP turns the 915 MHz carrier on the two antenna pins of a passive UHF RFID tag
+(ISO/IEC 18000-63) into the tag's supply. It is built in IHP SG13G2 from sg13_hv devices only. A
+complementary bridge rectifier charges a 10 pF MIM capacitor on VDD. Pin clamps and an RC-triggered
+rail clamp protect the pins and the supply, a shunt limiter bounds VDD near the reader, and a
+MOS-only bias feeds a power-on reset that holds the logic in reset until VDD has passed 0.96 to
+1.03 V, depending on the corner. The front end has no trim and no logic, and EN is its only
+control pin.
+
+Block diagram
+-------------
+
+::
+
+    antenna EMF, floating, 100 Ohm in each lead, 0.1 pF of pad on each pin
+      RF1 ──┬─[pinclamp]─┐   ┌────────── bridge ────────────┐
+            │            ├───┤ MN1 MN2 gates cross-connected ├── VDD ──┬──────────┬─────────┬─────> VDD (logic)
+      RF2 ──┴─[pinclamp]─┘   │ MP1 MP2 diode-connected      │         │          │         │
+                             │ C1 2 x 5 pF cap_cmim         │    [railclamp] [limiter] [bias]─IB─>[por]──> POR_N
+                             └──────────────────────────────┘                        EN ─^
+      VSS ──────────────────────────────────────────────────────────────────────────────────────────
+
+In each half-cycle the cross-connected NMOS pull the lower pin to VSS and the diode-connected PMOS
+pass the higher pin to VDD, so the current crosses one threshold drop rather than two. The well of
+each PMOS follows the higher of its pin and VDD. Only a copy of the bias current IB pulls the
+reset's output stage up, so POR_N stays below half the supply until the bias has started.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - RF1, RF2
+     - analog
+     - antenna pins, driven by a floating antenna
+   * - VDD
+     - supply out
+     - rectified supply with 10 pF on chip, 1.2 to 2.5 V in operation
+   * - VSS
+     - ground
+     - ground and substrate
+   * - EN
+     - input, VDD domain
+     - high runs the bias and the reset. Tie it to VDD in use. Low holds POR_N low
+   * - POR_N
+     - output, VDD domain
+     - low while the logic must stay in reset
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - value
+   * - carrier frequency
+     - 915 MHz
+   * - carrier amplitude
+     - 1.5 to 6 Vpp of EMF between the pins. The main rows are at 4.5 Vpp and the stress rows at
+       6 Vpp
+   * - source
+     - floating EMF behind 100 Ohm in each lead (200 Ohm in all), 0.1 pF of pad on each pin and
+       0.185 Ohm of pin route
+   * - carrier onset
+     - envelope rising linearly from zero to full amplitude in 1.25 us
+   * - load
+     - 45 kOhm on VDD for the logic, and one sg13_hv inverter on POR_N
+   * - temperature
+     - -40 to 85 C
+
+The front end's rows are judged at the four corners below unless a row names fewer, and the
+drawn leaves' own rows at tt, ss_cold and ff_hot. The block testbenches (bias, reset, quiescent
+current and limiter loop) force the supply given below, while the carrier testbenches make their
+own supply.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - corner
+     - devices
+     - temperature (C)
+     - resistors, capacitors
+     - forced supply (V)
+   * - tt
+     - tt
+     - 27
+     - typical
+     - 1.5
+   * - ss_cold
+     - ss
+     - -40
+     - wcs
+     - 1.2
+   * - ff_hot
+     - ff
+     - 85
+     - bcs
+     - 2.5
+   * - sf_hot
+     - sf
+     - 85
+     - typical
+     - 2.5
+
+Typical application
+-------------------
+
+The two antenna pins go to the tag's antenna through its bond pads. VDD and VSS supply the tag's
+logic, EN is tied to VDD and POR_N drives the logic's reset input. Nothing else is needed outside
+the front end, because the storage capacitor is on chip.
+
+For example, with the logic taken as 45 kOhm and 4.5 Vpp on the pins at ss_cold, the supply
+crosses 1.1 V 1.20 us after the carrier starts, the reset lets go at 1.87 us with VDD at 1.223 V,
+and VDD settles at 1.236 V. The logic then gets 33.9 uW of the 116.5 uW that enters the antenna
+port (29.1%). These figures are from the CI run described under Results (carrier testbench,
+extracted core).
+
+The front end has no modulator. A backscatter switch across the antenna pins is not part of this
+IP yet.
+
+The limiter at 6 Vpp
+--------------------
+
+The limiter is a soft clamp. An rhigh divider puts VDD/5 on the gate of a 16/0.45 um sg13_hv_nmos
+from VDD to VSS, with no reference and no amplifier, so its knee follows the NMOS threshold. We
+take the knee as the supply at which the limiter draws 2 uA. It is 1.958 V at ff_hot, 2.554 V at tt
+and 3.122 V at ss_cold (CI run, testbench knee on the extracted limiter in signoff/limiter.toml).
+The limiter is sized for the other end of its range. At 1.9 V, the highest supply at 4.5 Vpp, it
+draws at most 1.704 uA at the three corners of row ``shunt_1v9``, so it costs the bridge little at
+the main operating point.
+
+At 6 Vpp the 2.5 V limit is held by the bridge's own drop rather than by the limiter. The EMF's
+peak is 3.0 V, and MP conducts only while its pin is about a PMOS threshold above VDD. With the
+logic load the supply peaks at 1.797 to 1.925 V over the corners (row ``vmax``). With no load and
+EN low, the worst case for the limiter, it settles at 2.031 to 2.172 V (row ``vmax_open``), and at
+2.174 V at most over the 20 mismatch samples at sf_hot. These are CI run figures on the extracted
+core. At those supplies the limiter draws less than it does at 2.4 V, which is 9.23 uA at ff_hot,
+1.22 uA at tt and 0.51 uA at ss_cold (CI run, knee). Note that the settled testbench still drifts
+by about 6 mV/us at the end of its 1.5 us at tt and sf_hot. A 4 us schematic run at sf_hot in the
+simulation notes ended within 1 mV of the 1.5 us reading.
+
+The limiter's loop is stable where it is active. Biased at 0.2 mA through the bridge's highest
+output resistance at 6 Vpp (2.2 kOhm), its DC loop gain is -4.3 to -6.7 dB over the four corners
+(CI run, testbench loop on the extracted halves), so it never crosses 0 dB and row
+``limiter_pm`` reads 180 degrees. A limiter that holds 2.5 V by itself while drawing under 2 uA at
+1.9 V would need a reference or a gain stage ahead of the shunt (see the limiter notes).
+
+Results
+-------
+
+Every figure in the table below comes from one CI run (``.ci/run``) on a clean clone of commit
+c9cb0d7, which ran ``signoff run`` on each configuration in signoff/. The netlist column says
+which netlist made it. "extracted" is Magic's extraction of the drawn cells, capacitance only,
+which the front end's configuration simulates with parallel fingers merged. "schematic" is the
+cells' SPICE files with their estimated wire loads. The whole-front-end rows ran on the extracted
+core with 0.185 Ohm of pin route in series with each pin. No figure comes from a model yet. The
+table was generated from that run's build/signoff folder by ``python3 -m frontend.results``.
+
+Least and most are taken over the corners listed, and tt is the typical corner's own value. A
+mismatch row gives the least and most over its samples. A stretch row is printed and gates nothing.
+Note that the specification holds the reset (``por_rise``, ``por_hyst`` and their mismatch rows) on
+the schematic, while these figures are from the extracted bias and reset. No schematic run of those
+rows is part of the CI run.
+
+.. include:: results.rst
+
+Plots
+-----
+
+.. figure:: plots/startup.png
+
+   Supply from carrier onset at 4.5 Vpp at ss_cold, the slowest corner, with the 1.1 V start-up
+   level and the 1.2 V supply limit. Extracted core, CI run on c9cb0d7 (testbench carrier, the
+   record pce.dat). ``make plots BUILD=<that build> PLOTS=startup`` draws it.
+
+.. figure:: plots/reset.png
+
+   POR_N and VDD on a 1 ms ramp up to 1.5 V and down again through 1 kOhm onto 10 pF, at tt, on the
+   extracted bias and reset. This run released at 0.960 V and asserted again 117.2 mV lower. It
+   is from ``signoff sim signoff/frontend.toml por --corner tt --samples 0 -j 1`` at commit
+   dd33b6e, which adds the waveform record to the testbench and leaves its figures as in the CI
+   run. ``make plots PLOTS=reset`` draws it.
+
+Below about 0.4 V of supply POR_N is not held at VSS. In the run above it reaches 0.150 V at
+0.35 V of supply, and 45% of VDD at 0.23 V. At the end of the falling ramp it dips to -0.10 V.
+Neither crosses half of the supply, the level at which the testbench reads the reset, and we have
+not traced either.
+
+.. figure:: frontend.png
+   :width: 60%
+
+   The assembled core, 342 by 259 um (88,411 um2 in signoff's area figure of the CI run),
+   rendered from build/gds/frontend.gds by ``make picture`` at commit 9e6cf17.
+   The bridge sits at the bottom on the axis between RF1 and RF2, with a pin clamp on each side.
+   The two capacitors stand above it, then the supply buses and the limiter lying across. The
+   rail clamp is placed above the limiter on the left, and the bias with the reset above it on
+   the right. ``make plots`` leaves this picture alone.
+
+Open items
+----------
+
+The rows and parts below are still open. Each stands in the pending list (signoff/pending), which
+CI prints, and no release can be cut while one does. None is marked out of reach.
+
+* The Verilog-A model is not built yet. Its fit bench, its OpenVAF build and the model fault (the
+  limiter divider swap moving the model's supply) are missing, so the specification's row
+  ``model`` and our own ``model_supply`` are not measured.
+* The rail clamp has no HBM make target yet. Its testbench fires it with an HBM-like event, and it
+  stays on for 0.47 to 0.59 us (row ``hbm_on``), but a standard HBM waveform has not been run.
+* At the crossings of the specification's ranges the reset's release leaves 0.85 to 1.1 V where the
+  resistor corner opposes the devices' corner. It reads 1.112 V (ss, -40 C, bcs passives),
+  1.124 V (ss, 85 C, bcs) and 0.816 V (ff, 85 C, wcs), because the trip follows the absolute value
+  of the rhigh load. These are schematic figures from ``signoff sim`` on
+  signoff/crossings/crossings.toml (``make crossings``), recorded in the crossings notes.
+* The reset does not assert through a carrier gap. At tt POR_N follows VDD down in the gap and
+  stays high after a 0.5 us gap. At ss_cold after a 2 us gap it never asserts, and POR_N is high at
+  0.82 V before the bias restarts, because the second stage keeps its charge. These are schematic
+  runs of the design review (findings P2 and P3). No row or testbench holds this yet.
+* The core is 342 by 259 um against the 250 by 250 um of the plan. The reset's 200 um load bars
+  make it 220 um wide, and it stands past the supply buses.
+* CI took 68 to 70 minutes on 8 cores in two clean-clone runs, against the 30 minutes it aims at.
+  The RF testbenches on the extracted core take 324 of its 412 CPU minutes.
+
+The two stretch rows are missed and stay printed. The efficiency at tt is 31.7% against 35%, and
+the supply at 3.5 Vpp at tt is 0.930 V against 1.0 V (CI run, extracted core).
+
+Hold-up through a carrier gap
+-----------------------------
+
+*To be filled by* ``make holdup``. The figures of this section will come from the Verilog-A model.
+
+Model
+-----
+
+*To be filled by* ``make sweeps``. The figures of this section, with the plots of supply and
+efficiency against amplitude (``make plots PLOTS="supply efficiency"``), will come from the
+Verilog-A model and its comparison with the transistors.
+
+Port note
+---------
+
+The bridge is the technique of *A CMOS Complementary Bridge Rectifier for Driving RFID Transponder
+Chips* (Park). The paper simulates it in SPICE with the parameters of a standard 0.5 um CMOS
+process (section 3). Its input is two cross-connected NMOS with their substrates at the chip's
+ground, and its output is diode-connected PMOS, with their substrates on their sources, and
+diode-connected NMOS beside them (section 2). Here its input stage and the PMOS of its output
+stage drive the specification's load from a real antenna source at 915 MHz, at -40 to 85 C and
+up to 6 Vpp. The table sets the two side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - the paper
+     - this front end
+   * - process and devices
+     - standard 0.5 um CMOS, SPICE (section 3)
+     - IHP SG13G2, sg13_hv devices only, ngspice on the extracted layout
+   * - input NMOS
+     - M1, M2 at 10/0.5 um (section 3, Table 1)
+     - MN1, MN2 at 4/0.6 um, one finger
+   * - output diodes
+     - PMOS M3, M4 and NMOS M5, M6, all 1.0/0.5 um (section 3, Table 1)
+     - PMOS MP1, MP2 at 200/0.5 um in 20 fingers, no NMOS
+   * - PMOS body
+     - on each PMOS's source (section 2)
+     - each well switched to the higher of its pin and VDD by two 2/0.5 um PMOS
+   * - storage capacitor
+     - 10 pF at 915 MHz and 2.45 GHz, 500 pF at 13.56 MHz (section 3, Table 1)
+     - 10 pF as two 5 pF cap_cmim of 58 by 58 um
+   * - load
+     - 45 kOhm, from 1.5 V at 50 uW (section 3)
+     - 45 kOhm, at least 1.2 V at 4.5 Vpp
+   * - source
+     - a voltage source placed directly on the antenna ports (section 2)
+     - floating EMF behind 200 Ohm, 0.1 pF of pad on each pin
+   * - frequency and amplitude
+     - 13.56 MHz, 915 MHz and 2.45 GHz, 0.5 to 4 Vpp (section 3)
+     - 915 MHz, 1.5 to 6 Vpp
+
+Because the paper drives the ports without a source impedance or pad capacitance, its output
+figures (section 3) can't be set against ours.
+
+Devices for peak inverse voltage and gate stress
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 6 Vpp the pins swing 3 V apart. Each MN's gate sits on the opposite pin, so it sees about 3 V
+while its own drain is near VSS, and an MP whose pin is low stands off VDD less the pin. The largest
+voltage between two terminals of any device is 2.896 V with the logic load and 2.945 V without it
+(rows ``vpair`` and ``vpair_open_mc``, CI run, extracted core), against the 3.3 V limit. Every
+device is therefore sg13_hv. The SG13G2 process specification rates their gates for 3.3 V only at
+a length of at least 0.6 um for NMOS and 0.5 um for PMOS, so every device whose gate can see more
+than 2.5 V uses those lengths (design review R11). MN1 and MN2 are 0.6 um long, and MP and the well
+switches 0.5 um. The limiter's shunt is 0.45 um long, because
+its gate stays near VDD/5.
+
+The thick-oxide devices cost headroom. The process specification gives the hv PMOS a threshold of
+0.65 V (0.71 V slow) at 27 C, the plan expects about 0.1 V more at -40 C, and this threshold sets
+most of the bridge's drop at ss_cold. The paper puts about 0.7 V on each diode-connected MOS as
+well (section 2).
+
+Sizing against gate-coupling reverse leakage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The paper notes that the capacitive coupling of the cross-connected gates reduces the charging
+current by a leakage current (section 2), and that larger transistors leak more and make the
+operation unstable at microwave frequencies (section 3). Behind 200 Ohm at 915 MHz this loss sets
+the NMOS width. Each cycle the pin and gate capacitance is charged and discharged through the NMOS,
+and the power spent there grows with MN's width far faster than the supply does. Our first cut, with
+the plan's 20 um NMOS and 240 um PMOS, reached only 19.6% at tt against the 25% required (whole
+front end, schematic, recorded in the bridge notes).
+
+We sized both devices with a width sweep of the bridge alone with both pin clamps, 0.13 pF on each
+pin and 45 kOhm on VDD, on the carrier onset at 4.5 Vpp. It ran on the schematic in plain ngspice
+at the corners' device models, with typical resistors and capacitors, and is recorded in the bridge
+notes (the commit of that run is not recorded).
+
+.. list-table:: Bridge alone at 4.5 Vpp, schematic
+   :header-rows: 1
+
+   * - MP width (um)
+     - MN width (um)
+     - supply at tt (V)
+     - efficiency at tt (%)
+     - supply at ss_cold (V)
+     - efficiency at ss_cold (%)
+   * - 240
+     - 20
+     - 1.366
+     - 19.9
+     - 1.297
+     - 19.5
+   * - 160
+     - 10
+     - 1.332
+     - 24.3
+     - 1.267
+     - 23.1
+   * - 240
+     - 5
+     - 1.332
+     - 29.6
+     - 1.263
+     - 27.0
+   * - 200
+     - 4
+     - 1.318
+     - 32.1
+     - 1.250
+     - 29.2
+   * - 160
+     - 4
+     - 1.306
+     - 32.3
+     - 1.240
+     - 29.5
+   * - 200
+     - 3
+     - 1.307
+     - 34.5
+     - 1.240
+     - 31.2
+
+We kept MN at 4/0.6 um and MP at 200/0.5 um in 20 fingers of 10 um. In the sweep this costs
+47 mV of supply at ss_cold against the first cut's sizes and gains 9.7 points of efficiency. A
+3 um NMOS would gain 2 points more but lose another 10 mV at ss_cold, where the whole front end
+keeps only 36 mV over the limit (1.236 V, row ``supply``, CI run, extracted core). MP is far wider
+than the paper's PMOS (200 against 1.0 um) because it must pass the load's current with a small
+drop at ss_cold, where its threshold is highest. On its own testbench the extracted bridge alone
+gives 1.243 V at ss_cold (row ``bridge_supply``, CI run).
+
+The paper ties each PMOS's substrate to its source (section 2). In our bridge MP's source is the
+pin, which falls below VDD every half-cycle, and a well on the pin would then forward-bias MP's
+drain junction at VDD. Each well therefore follows the higher of its pin and VDD through two small
+PMOS. The forward current of these junctions and of the up clamp diodes is at most 0.002% of the
+logic's current at every corner (row ``diode_share``, CI run, schematic). Our output has no NMOS
+diodes beside MP, as the plan has none, and we have not simulated the paper's parallel NMOS.
+
+Storage capacitor
+~~~~~~~~~~~~~~~~~
+
+The paper gives its storage capacitor only as a value, 10 pF at 915 MHz (section 3, Table 1). We
+keep 10 pF and draw it as two cap_cmim of 58 by 58 um, 5 pF each at the kit's 1.5 fF/um2. The kit
+allows at most 5625 um2 for one MIM device (rule MIM.g), and a single 82 by 82 um device would have
+broken it (design review R10). The two devices sit above the bridge's device row and their top
+plates join VDD on TopMetal1. With 45 kOhm the ripple of the bridge alone at 4.5 Vpp is 2.5 to 2.8
+mV (CI run, testbench bridge_supply on the extracted bridge at tt, ss_cold and ff_hot). The same 10
+pF sets how long the supply holds through a carrier gap, which the hold-up section will give.
