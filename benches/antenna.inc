@@ -1,8 +1,8 @@
 * antenna fixture around the whole front end
-* Needs vpp, rlogic and tramp. The EMF is floating, behind 100 Ohm in each lead, with 0.1 pF of
-* pad on each pin; its envelope rises linearly from zero over tramp. A bench may cut the carrier
-* from gap_from to gap_to; the defaults lie past the end of every bench. enable=0 holds EN low.
-.include cells/frontend.sp
+* Needs vpp, rlogic, tramp and the frontend subcircuit. The EMF is floating, behind 100 Ohm in
+* each lead, with 0.1 pF of pad on each pin; its envelope rises linearly from zero over tramp. A
+* bench may cut the carrier from gap_from to gap_to; the defaults lie past the end of every bench.
+* enable=0 holds EN low.
 .param fc=915e6 gap_from=1 gap_to=1 enable=1 rroute=0.185
 
 bemf emf1 emf2 v = 0.5*vpp*min(time/tramp, 1)*(1 - (time > gap_from)*(time < gap_to))

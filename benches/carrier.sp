@@ -1,6 +1,7 @@
 carrier onset at 4.5 Vpp into the logic load
 
 .param vpp=4.5 tramp=1.25u rlogic=45k
+.include cells/frontend.sp
 .include benches/antenna.inc
 
 .control

@@ -5,6 +5,7 @@ carrier gap and abrupt return into the logic load
 * mV, and then returns at full amplitude at once, the fastest rise of VDD that the carrier can
 * give. Both edges fall on whole carrier periods, so the EMF itself stays continuous.
 .param vpp=4.5 tramp=1p rlogic=45k
+.include cells/frontend.sp
 .include benches/antenna.inc
 * after the fixture, whose own gap lies past the end
 .param gap_from={92/915e6} gap_to={1922/915e6}

@@ -1,6 +1,7 @@
 carrier onset at 6 Vpp into the logic load
 
 .param vpp=6 tramp=1.25u rlogic=45k
+.include cells/frontend.sp
 .include benches/antenna.inc
 
 .control

@@ -6,6 +6,7 @@ settled supply at 6 Vpp, without the logic load and with EN low
 * take about a microsecond.
 .param vpp=6 tramp=1p rlogic=1e9 vstart=2.0 tstop=1.5u
 .csparam tstop={tstop}
+.include cells/frontend.sp
 .include benches/antenna.inc
 * after the fixture, whose own default holds EN high
 .param enable=0

@@ -3,6 +3,7 @@ substrate share of the rectified current at 4.5 Vpp
 * The front end starts from 1.3 V with the carrier on at full amplitude and runs to steady
 * state through the load's time constant of about 0.45 us.
 .param vpp=4.5 tramp=1p rlogic=45k
+.include cells/frontend.sp
 .include benches/antenna.inc
 .ic v(vdd)=1.3
 
