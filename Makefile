@@ -7,7 +7,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS_DRAWN := bridge pinclamp railclamp limiter_divider limiter_shunt limiter bias por frontend
 
-.PHONY: all test carrier sim signoff pending layout picture extract crossings plots clean
+.PHONY: all test carrier sim signoff pending layout picture extract crossings plots model sweeps holdup clean
 
 all: test
 
@@ -53,6 +53,25 @@ BUILD ?= build
 PLOTS ?= startup reset supply efficiency
 plots:
 	python3 -m frontend.plots $(BUILD) --only $(PLOTS)
+
+# the envelope model, compiled (the model testbench compiles its own copy in its run folder)
+model:
+	mkdir -p build/model
+	openvaf model/frontend.va -o build/model/frontend.osdi
+
+# The model fitted and compared with the transistors at the four corners and at each process's
+# other temperature end, then swept from 1.5 to 6 Vpp. build/model/sweeps.csv records every
+# corner, failures too.
+SWEEP_CORNERS := tt,ss_cold,ff_hot,sf_hot,x_tt_cold,x_tt_hot,x_ss_hot,x_ff_cold,x_sf_cold
+sweeps: extract model
+	status=0; \
+	signoff sim $(CROSSINGS) model --corner $(SWEEP_CORNERS) --out build/sweeps || status=1; \
+	python3 -m frontend.sweeps collect build/sweeps || status=1; \
+	exit $$status
+
+# the fitted model of each corner of make sweeps through a carrier gap and reader pulses
+holdup:
+	python3 -m frontend.sweeps holdup build/sweeps
 
 signoff:
 	signoff run $(CONFIG)

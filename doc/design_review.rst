@@ -3,7 +3,7 @@ Design review
 
 Before any design work the plan of the front end was checked by reading, against the
 specification and the kit's files, and a second reading added the cases F1 to F4. A review of the
-first landing, with its CI run, added L1 to L9. The table keeps
+first landing, with its CI run, added L1 to L10. The table keeps
 each finding with the case that showed it, how much it mattered, what was done and what in this
 project covers it. Severity is *blocks* (a row or
 a check could not be judged or met as planned), *margin* (a row could be lost) or *cosmetic*.
@@ -184,6 +184,14 @@ a check could not be judged or met as planned), *margin* (a row could be lost) o
      - margin
      - The reset is held over 30 samples at ss_cold, ff_hot and sf_hot too, as rows of our own.
      - those rows in signoff/frontend.toml
+   * - L10
+     - A model compared with the transistors only at its own fit amplitudes passes as an
+       interpolating table.
+     - blocks
+     - The model is fitted at 2.5, 3.5, 4, 5, 5.5 and 6.5 Vpp and compared with the whole
+       extracted front end at 3, 3.25, 4.5, 5.25, 5.75 and 6 Vpp, none of them a fit point. Its
+       terms are smooth functions with 13 named parameters, not a table.
+     - row model (bench model in signoff/frontend.toml), at every corner
 
 Review of the new bias and reset
 --------------------------------

@@ -10,10 +10,11 @@ class RecordError(ValueError):
     """A waveform record that cannot give a trustworthy figure."""
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns the time axis and one array for each requested vector name, in order.
+    Returns the scale (time, or the swept source of a DC run) and one array for each requested
+    vector name, in order.
     """
     path = Path(path)
     if not path.is_file():
@@ -24,8 +25,8 @@ def read_wrdata(path, names):
         raise RecordError(f"{path}: empty record")
 
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise RecordError(f"{path}: the first column is not time")
+    if not header or header[0] != scale:
+        raise RecordError(f"{path}: the first column is not {scale}")
     missing = [name for name in names if name not in header]
     if missing:
         raise RecordError(f"{path}: no column for {', '.join(missing)}")
@@ -46,8 +47,8 @@ def read_wrdata(path, names):
         raise RecordError(f"{path}: fewer than two samples")
 
     table = np.array(rows)
-    time = table[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise RecordError(f"{path}: time does not rise monotonically")
+    axis = table[:, 0]
+    if np.any(np.diff(axis) <= 0):
+        raise RecordError(f"{path}: {scale} does not rise monotonically")
     columns = [table[:, header.index(name)] for name in names]
-    return time, columns
+    return axis, columns
