@@ -7,7 +7,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS_DRAWN := bridge pinclamp railclamp limiter_divider limiter_shunt limiter bias por frontend
 
-.PHONY: all test carrier sim signoff pending layout picture extract crossings clean
+.PHONY: all test carrier sim signoff pending layout picture extract crossings losses clean
 
 all: test
 
@@ -46,6 +46,10 @@ crossings:
 	for bench in bridge_supply pinclamp_forward clamp knee por bias; do \
 	  signoff sim $(CROSSINGS) $$bench --corner $$corners --out build/crossings/$$bench || status=1; \
 	done; exit $$status
+
+# where the port power goes at 4.5 Vpp, on the schematic at tt and ss_cold, outside CI, kept in build/losses
+losses:
+	signoff sim signoff/losses/losses.toml losses --corner tt,ss_cold --schematic -j 2 --out build/losses
 
 signoff:
 	signoff run $(CONFIG)
