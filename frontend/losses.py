@@ -37,7 +37,7 @@ BLOCKS = ("bias", "reset", "limiter", "railclamp", "logic")
 
 NODES = ("core1", "core2", "vdd", "well1", "well2")
 
-# printed in this order; the residual is the port power less all of them
+# printed in this order, and the residual is the port power less all of them
 PARTS = (
     "load",
     "pmos_forward",
@@ -54,6 +54,9 @@ PARTS = (
     "railclamp",
     "logic_gate",
 )
+
+# the reverse share split by device type, printed beside the parts
+DETAILS = ("reverse_pmos", "reverse_nmos")
 
 # A passive part that reads below this share of the port power has a current of the wrong sign.
 NEGATIVE_SHARE = 1e-4
@@ -79,7 +82,7 @@ def instantaneous(record, load_resistance):
         return zero if name is None else record[name]
 
     vdd = record["vdd"]
-    power = {part: zero.copy() for part in PARTS}
+    power = {part: zero.copy() for part in (*PARTS, *DETAILS)}
     power["port"] = record["vport"] * record["iport"]
     power["load"] = vdd * vdd / load_resistance
 
@@ -98,8 +101,10 @@ def instantaneous(record, load_resistance):
             # forward is source to drain as the netlist names them: pin to VDD, VSS to pin
             forward = record[f"{device}_ich"] < 0
             kind = "pmos_forward" if device.startswith("mp") else "nmos_forward"
+            backward = np.where(forward, 0.0, channel)
             power[kind] += np.where(forward, channel, 0.0)
-            power["reverse"] += np.where(forward, 0.0, channel)
+            power["reverse"] += backward
+            power["reverse_pmos" if device.startswith("mp") else "reverse_nmos"] += backward
             power["junctions"] += total - channel
             power["gate_resistance"] += gate_resistor
         elif device.startswith("mw"):
@@ -183,6 +188,8 @@ def main(argv=None):
     for part in PARTS:
         print(f"{part}_pct = {100 * power[part] / port:.4f}")
     print(f"residual_pct = {100 * power['residual'] / port:.4f}")
+    for detail in DETAILS:
+        print(f"{detail}_pct = {100 * power[detail] / port:.4f}")
     print(f"supply_v = {supply:.5f}")
     print(f"supply_drift_mv = {drift * 1e3:.4f}")
     return 0

@@ -59,6 +59,8 @@ def test_known_split_is_recovered(monkeypatch, capsys):
     for part, share in SPLIT.items():
         assert printed[f"{part}_pct"] == pytest.approx(share, abs=1e-4), part
     assert printed["residual_pct"] == pytest.approx(RESIDUAL, abs=1e-4)
+    assert printed["reverse_pmos_pct"] == pytest.approx(0.13, abs=1e-4)
+    assert printed["reverse_nmos_pct"] == pytest.approx(0.34, abs=1e-4)
     assert printed["supply_v"] == pytest.approx(1.2)
     assert printed["supply_drift_mv"] == pytest.approx(0.0, abs=1e-6)
 
