@@ -10,7 +10,7 @@ where the real power into the antenna port goes at 4.5 Vpp, schematic
 
 .control
 * Every node is kept, because ngspice saves the MOS models' inner gate nodes under no other
-* request. The window is short, so the record stays at some tens of MB.
+* request. The window is short, so the record stays near 20 MB.
 save all
 save @rroute1[i] @rroute2[i] @r.xdut.xbr.xc1a.r1[i] @r.xdut.xbr.xc1b.r1[i]
 
@@ -85,7 +85,7 @@ let storage2_v = v(vdd) - v(xdut.xbr.xc1b.1)
 let storage2_i = @r.xdut.xbr.xc1b.r1[i]
 
 * bridge and pin clamp MOS
-* Currents enter the drain, gate and bulk; ich is the channel's share of the drain current. The
+* Currents enter the drain, gate and bulk, and ich is the channel's share of the drain current. The
 * gate resistor sits between the gate pin and the model's inner gate node.
 let mn1_id = drain(@n.xdut.xbr.xmn1.nsg13_hv_nmos[sdint], @n.xdut.xbr.xmn1.nsg13_hv_nmos[ide], @n.xdut.xbr.xmn1.nsg13_hv_nmos[ise])
 let mn1_ig = @n.xdut.xbr.xmn1.nsg13_hv_nmos[ige]
