@@ -7,7 +7,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS_DRAWN := bridge pinclamp railclamp limiter_divider limiter_shunt limiter bias por frontend
 
-.PHONY: all test carrier sim signoff pending layout picture extract crossings plots model sweeps holdup clean
+.PHONY: all test carrier sim signoff pending layout picture extract crossings plots model sweeps holdup losses clean
 
 all: test
 
@@ -72,6 +72,10 @@ sweeps: extract model
 # the fitted model of each corner of make sweeps through a carrier gap and reader pulses
 holdup:
 	python3 -m frontend.sweeps holdup build/sweeps
+
+# where the port power goes at 4.5 Vpp, on the schematic at tt and ss_cold, outside CI, kept in build/losses
+losses:
+	signoff sim signoff/losses/losses.toml losses --corner tt,ss_cold --schematic -j 2 --out build/losses
 
 signoff:
 	signoff run $(CONFIG)
