@@ -160,7 +160,7 @@ c9cb0d7, which ran ``signoff run`` on each configuration in signoff/. The netlis
 which netlist made it. "extracted" is Magic's extraction of the drawn cells, capacitance only,
 which the front end's configuration simulates with parallel fingers merged. "schematic" is the
 cells' SPICE files with their estimated wire loads. The whole-front-end rows ran on the extracted
-core with 0.185 Ohm of pin route in series with each pin. No figure comes from a model yet. The
+core with 0.185 Ohm of pin route in series with each pin. The model rows are in Model below. The
 table was generated from that run's build/signoff folder by ``python3 -m frontend.results``.
 
 Least and most are taken over the corners listed, and tt is the typical corner's own value. A
@@ -209,9 +209,6 @@ Open items
 The rows and parts below are still open. Each stands in the pending list (signoff/pending), which
 CI prints, and no release can be cut while one does. None is marked out of reach.
 
-* The Verilog-A model is not built yet. Its fit bench, its OpenVAF build and the model fault (the
-  limiter divider swap moving the model's supply) are missing, so the specification's row
-  ``model`` and our own ``model_supply`` are not measured.
 * The rail clamp has no HBM make target yet. Its testbench fires it with an HBM-like event, and it
   stays on for 0.47 to 0.59 us (row ``hbm_on``), but a standard HBM waveform has not been run.
 * At the crossings of the specification's ranges the reset's release leaves 0.85 to 1.1 V where the
@@ -225,23 +222,245 @@ CI prints, and no release can be cut while one does. None is marked out of reach
   runs of the design review (findings P2 and P3). No row or testbench holds this yet.
 * The core is 342 by 259 um against the 250 by 250 um of the plan. The reset's 200 um load bars
   make it 220 um wide, and it stands past the supply buses.
-* CI took 68 to 70 minutes on 8 cores in two clean-clone runs, against the 30 minutes it aims at.
-  The RF testbenches on the extracted core take 324 of its 412 CPU minutes.
+* CI takes longer than the 30 minutes it aims at on 8 cores. Before the model it took 68 to 70
+  minutes in two clean-clone runs, and the RF testbenches on the extracted core took 324 of its 412
+  CPU minutes. The model bench and its fault add about 80 CPU minutes (see the simulation notes).
 
 The two stretch rows are missed and stay printed. The efficiency at tt is 31.7% against 35%, and
 the supply at 3.5 Vpp at tt is 0.930 V against 1.0 V (CI run, extracted core).
 
-Hold-up through a carrier gap
------------------------------
-
-*To be filled by* ``make holdup``. The figures of this section will come from the Verilog-A model.
-
 Model
 -----
 
-*To be filled by* ``make sweeps``. The figures of this section, with the plots of supply and
-efficiency against amplitude (``make plots PLOTS="supply efficiency"``), will come from the
-Verilog-A model and its comparison with the transistors.
+model/frontend.va is an envelope model of the front end for tag-level simulation: the carrier's
+amplitude in Vpp as a voltage on AMP, the supply on VDD. It sinks the bridge's current into VDD
+and takes the limiter's and the quiescent current out of it, with C1 as 10 pF. Its equations, its
+13 fitted parameters and the fit are in the model notes. It holds no reset, no EN and no ripple.
+``make model`` compiles it with OpenVAF, and the model bench fits it at each corner from block
+runs on the extracted cells and then compares its settled supply on 45 kOhm with the whole
+extracted front end at 3, 3.25, 4.5, 5.25, 5.75 and 6 Vpp, none of which is a fit point.
+
+.. list-table:: Model against the extracted front end, and the model's supply on 45 kOhm
+   :header-rows: 1
+
+   * - corner
+     - largest difference, 3 to 6 Vpp (mV)
+     - 1.5 Vpp (V)
+     - 3 Vpp (V)
+     - 4.5 Vpp (V)
+     - 6 Vpp (V)
+   * - tt
+     - 11.8
+     - 0.216
+     - 0.751
+     - 1.309
+     - 1.873
+   * - ss_cold
+     - 18.3
+     - 0.165
+     - 0.691
+     - 1.247
+     - 1.810
+   * - ff_hot
+     - 12.8
+     - 0.281
+     - 0.817
+     - 1.375
+     - 1.938
+   * - sf_hot
+     - 11.2
+     - 0.239
+     - 0.801
+     - 1.361
+     - 1.921
+   * - x_tt_cold
+     - 12.0
+     - 0.193
+     - 0.724
+     - 1.285
+     - 1.855
+   * - x_tt_hot
+     - 10.8
+     - 0.243
+     - 0.782
+     - 1.337
+     - 1.895
+   * - x_ss_hot
+     - 10.8
+     - 0.200
+     - 0.747
+     - 1.299
+     - 1.852
+   * - x_ff_cold
+     - 15.6
+     - 0.218
+     - 0.757
+     - 1.327
+     - 1.907
+   * - x_sf_cold
+     - 20.0
+     - 0.205
+     - 0.743
+     - 1.309
+     - 1.883
+
+The limit is 60 mV (row ``model``) and the model's own supply at 4.5 Vpp must be at least 1.2 V
+(row ``model_supply``). Every figure is from ``make sweeps`` at commit bd5658f, which runs the
+model bench at the four corners and at each process's other temperature end (corners x_*, typical
+resistors and capacitors) and sweeps each corner's fitted model from 1.5 to 6 Vpp. The
+supply figures are the model's, and the differences are model against extracted front end. Below
+2.5 Vpp, the lowest fit amplitude, the model extrapolates. From 4.5 Vpp up the model reads higher
+than the transistors at every corner, by 5 to 11 mV at 4.5 Vpp at the four main corners. We have
+not traced the cause. One difference is that the block runs hold VDD free of the carrier ripple.
+
+.. figure:: plots/supply.png
+
+   Supply against amplitude into 45 kOhm: the fitted model (lines) and the whole extracted front
+   end (dots), from ``make sweeps`` at bd5658f. ``make plots PLOTS=supply`` draws it.
+
+.. figure:: plots/efficiency.png
+
+   Efficiency of the whole extracted front end against amplitude, over the last 100 carrier
+   periods of each comparison run of ``make sweeps`` at bd5658f. ``make plots PLOTS=efficiency``
+   draws it.
+
+Hold-up through a carrier gap
+-----------------------------
+
+When the carrier stops, C1 alone feeds the logic. With 10 pF and 45 kOhm the supply falls from
+its level at 4.5 Vpp to 1.0 V in 0.096 to 0.135 us and to 0.85 V, the lowest level at which the
+reset may release, in 0.168 to 0.204 us. A reader's data pulse is far longer, 2 us at the least
+and about 13 us at the longest Tari. Every pulse at 80% modulation depth or more takes the supply
+below 0.1 V. The front end therefore
+does not hold the logic's supply through a reader's data pulse, and its reset does not assert in
+such a gap either (see Open items). A tag that must keep its state needs much more storage than
+10 pF.
+
+.. list-table:: Fitted model at 4.5 Vpp through a 2 us gap and reader pulses
+   :header-rows: 1
+
+   * - corner
+     - settled supply (V)
+     - to 1.0 V after the gap starts (us)
+     - to 0.85 V (us)
+     - lowest supply, 2 us pulse at 80% depth (V)
+     - lowest supply, 12.5 us pulse at 90% depth (V)
+   * - tt
+     - 1.309
+     - 0.116
+     - 0.186
+     - 0.046
+     - 0.000
+   * - ss_cold
+     - 1.247
+     - 0.096
+     - 0.168
+     - 0.024
+     - 0.000
+   * - ff_hot
+     - 1.375
+     - 0.135
+     - 0.204
+     - 0.096
+     - 0.011
+   * - sf_hot
+     - 1.361
+     - 0.132
+     - 0.202
+     - 0.018
+     - 0.000
+   * - x_tt_cold
+     - 1.285
+     - 0.109
+     - 0.180
+     - 0.036
+     - 0.001
+   * - x_tt_hot
+     - 1.337
+     - 0.124
+     - 0.194
+     - 0.058
+     - 0.000
+   * - x_ss_hot
+     - 1.299
+     - 0.112
+     - 0.182
+     - 0.013
+     - 0.000
+   * - x_ff_cold
+     - 1.327
+     - 0.123
+     - 0.194
+     - 0.049
+     - 0.002
+   * - x_sf_cold
+     - 1.309
+     - 0.117
+     - 0.188
+     - 0.040
+     - 0.001
+
+These are model figures from ``make holdup`` at commit bd5658f, on the fits of ``make sweeps``.
+C1 is taken as 10 pF at every corner, so the capacitor corners' spread is not in them.
+
+Efficiency loss breakdown
+-------------------------
+
+Where the real power into the antenna port goes at 4.5 Vpp, as a share of that power. The figures
+come from ``make losses`` at commit 1bb41ba, one run at each corner on the schematic, because
+device probes do not survive extraction. The losses notes describe how each part is measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - tt (%)
+     - ss_cold (%)
+   * - load, the efficiency
+     - 31.34
+     - 28.79
+   * - PMOS MP1, MP2 forward drop
+     - 14.70
+     - 16.27
+   * - NMOS MN1, MN2 channels, forward
+     - 15.48
+     - 15.12
+   * - reverse conduction (all in MN1, MN2)
+     - 20.35
+     - 21.75
+   * - gate resistance of the bridge devices
+     - 2.98
+     - 2.98
+   * - pin clamps
+     - 8.44
+     - 8.23
+   * - well switches
+     - 0.17
+     - 0.14
+   * - bias and reset
+     - 0.65
+     - 0.38
+   * - limiter
+     - 0.44
+     - 0.27
+   * - pin routes
+     - 0.06
+     - 0.07
+   * - junctions, C1, rail clamp, the logic's inverter
+     - 0.00
+     - 0.00
+   * - residual, not seen by the probes
+     - 5.39
+     - 6.00
+   * - port power
+     - 123.0 uW
+     - 121.0 uW
+
+The NMOS lose most, more than a third of the port power with their reverse conduction around the
+carrier's zero crossings, where a pin has left VSS while the opposite pin still holds its gate
+above threshold. The pin clamps' 8% is the charging current of the up diodes' junction
+capacitance through their series resistance. These schematic runs read an efficiency 0.4 points
+under the extracted core's at tt and 0.3 points under at ss_cold (the CI run's 31.7% and 29.1%).
 
 Port note
 ---------

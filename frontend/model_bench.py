@@ -116,14 +116,18 @@ def fit_model(bridge, limiter, quiescent):
     return params, residuals
 
 
+def write_card(folder, params):
+    card = " ".join(f"{key}={number:.9g}" for key, number in params.items())
+    (folder / "model.spice").write_text(f".model fitted frontend {card}\n")
+
+
 def run_model(folder, params, amplitudes):
     """The compiled model's settled supply, which must agree with the fit's own equations."""
     done = subprocess.run(["openvaf", str(ROOT / "model" / "frontend.va"), "-o", str(folder / "frontend.osdi")],
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"openvaf failed: {done.stderr.strip() or done.stdout.strip()}")
-    card = " ".join(f"{key}={number:.9g}" for key, number in params.items())
-    (folder / "model.spice").write_text(f".model fitted frontend {card}\n")
+    write_card(folder, params)
     ngspice(deck("model_supply.sp", folder, "supply", {"rlogic": LOAD}, {}))
     sweep, (supply,) = read_wrdata(folder / "supply.dat", ["supply"], scale="v-sweep")
 

@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import math
 import sys
 from pathlib import Path
 
@@ -12,10 +11,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from frontend.waveform import RecordError, read_wrdata
+from frontend.waveform import RecordError, numeric_rows, read_wrdata
 
 MODEL_CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot"]
-COMPARE_HEADER = ["amplitude_vpp", "model_v", "transistor_v", "transistor_pce_pct"]
+COMPARE_HEADER = ["amplitude_vpp", "model_v", "transistor_v", "transistor_pce_pct", "drift_mv_us"]
 SWEEP_HEADER = ["amplitude_vpp", "supply_v"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:red", "sf_hot": "tab:orange"}
 SIZE = (6.0, 3.6)
@@ -29,9 +28,10 @@ class PlotError(ValueError):
 # inputs
 
 def run_file(build, bench, corner, name):
-    """A file of one bench run, from signoff run's folder or else from signoff sim's."""
+    """A file of one bench run, from signoff run's folder, make sweeps' or else signoff sim's."""
     candidates = [
         Path(build) / "signoff" / "frontend" / "spec" / bench / corner / name,
+        Path(build) / "sweeps" / "spec" / bench / corner / name,
         Path(build) / "signoff" / f"frontend.sim.{bench}" / "spec" / bench / corner / name,
     ]
     for path in candidates:
@@ -51,20 +51,10 @@ def read_table(path, header):
         found = next(reader, None)
         if found != header:
             raise PlotError(f"{path}: header {found} is not {header}")
-        rows = []
-        for number, fields in enumerate(reader, start=2):
-            if len(fields) != len(header):
-                raise PlotError(f"{path}:{number}: {len(fields)} fields where {len(header)} were written")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise PlotError(f"{path}:{number}: unreadable number") from None
-            if not all(math.isfinite(value) for value in values):
-                raise PlotError(f"{path}:{number}: value is not finite")
-            rows.append(values)
-    if len(rows) < 2:
-        raise PlotError(f"{path}: fewer than two rows")
-    table = np.array(rows)
+        try:
+            table = numeric_rows(path, reader, len(header))
+        except RecordError as error:
+            raise PlotError(str(error)) from None
     if np.any(np.diff(table[:, 0]) <= 0):
         raise PlotError(f"{path}: amplitude does not rise from row to row")
     return {name: table[:, column] for column, name in enumerate(header)}

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from frontend.model_bench import LOAD, BenchError, deck, ngspice, value
+from frontend.model_bench import LOAD, BenchError, deck, ngspice, value, write_card
 from frontend.waveform import RecordError, read_wrdata
 
 SWEEP = (1.5, 6.0)
@@ -89,12 +89,12 @@ def holdup(out, target):
         work = target / "holdup" / folder.name
         work.mkdir(parents=True, exist_ok=True)
         (work / "frontend.osdi").write_bytes((folder / "frontend.osdi").read_bytes())
-        card = " ".join(f"{key}={number:.9g}" for key, number in params.items())
-        (work / "model.spice").write_text(f".model fitted frontend {card}\n")
+        write_card(work, params)
         for kind, depth, width in HOLDUP_CASES:
             name = f"{kind}_{depth:g}_{width * 1e6:g}us"
-            params = {"vpp": HOLDUP_AMPLITUDE, "depth": depth, "width": width, "tstop": 1e-6 + width + 3e-6, "rlogic": LOAD}
-            path = deck("model_holdup.sp", work, name, params, {})
+            settings = {"vpp": HOLDUP_AMPLITUDE, "depth": depth, "width": width, "tstop": 1e-6 + width + 3e-6,
+                        "rlogic": LOAD}
+            path = deck("model_holdup.sp", work, name, settings, {})
             text = ngspice(path, may_fail=("below_1v0", "below_0v85"))
             figures = [value(text, figure, path) for figure in ("settled_v", "lowest_v", "hold_1v0_us", "hold_0v85_us")]
             held = ["beyond the pulse" if re.search(rf"(?im)^\s*{measure}\b.*failed", text) else f"{hold:.3f}"

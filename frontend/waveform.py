@@ -10,6 +10,25 @@ class RecordError(ValueError):
     """A waveform record that cannot give a trustworthy figure."""
 
 
+def numeric_rows(path, rows, width):
+    """The rows below a header line as one array: every row of width finite numbers, two rows at
+    the least."""
+    table = []
+    for number, fields in enumerate(rows, start=2):
+        if len(fields) != width:
+            raise RecordError(f"{path}:{number}: {len(fields)} fields where {width} were written")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise RecordError(f"{path}:{number}: unreadable number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise RecordError(f"{path}:{number}: value is not finite")
+        table.append(values)
+    if len(table) < 2:
+        raise RecordError(f"{path}: fewer than two samples")
+    return np.array(table)
+
+
 def read_wrdata(path, names, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
@@ -31,22 +50,7 @@ def read_wrdata(path, names, scale="time"):
     if missing:
         raise RecordError(f"{path}: no column for {', '.join(missing)}")
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise RecordError(f"{path}:{number}: {len(fields)} fields where {len(header)} were written")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: unreadable number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise RecordError(f"{path}:{number}: value is not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise RecordError(f"{path}: fewer than two samples")
-
-    table = np.array(rows)
+    table = numeric_rows(path, (line.split() for line in lines[1:]), len(header))
     axis = table[:, 0]
     if np.any(np.diff(axis) <= 0):
         raise RecordError(f"{path}: {scale} does not rise monotonically")

@@ -80,9 +80,9 @@ def test_wrong_header_fails(build, tmp_path):
 @pytest.mark.parametrize(
     "line, message",
     [
-        ("4.5,1.31,1.3O,31.7", "unreadable number"),
+        ("4.5,1.31,1.3O,31.7,-1.0", "unreadable number"),
         ("4.5,1.31,1.30", "fields"),
-        ("4.5,1.31,inf,31.7", "not finite"),
+        ("4.5,1.31,inf,31.7,-1.0", "not finite"),
     ],
 )
 def test_garbled_compare_line_fails(build, tmp_path, line, message):

@@ -218,12 +218,13 @@ sf_hot) take about 190 minutes of that. The extraction doubles the cost of the w
 carrier run at tt took 716 s on the extracted core against 406 s on the schematic, and 1068 s
 against 442 s at ss_cold (see the bridge notes).
 
-The model that follows adds, by an estimate from the costs above and not yet a measurement, one
-model run a corner: about 20 runs of the bridge alone from a preset supply (some 15 s each), the
-limiter and quiescent sweeps (seconds), and six runs of the whole extracted front end from near
-steady state, about 1 us each (some 180 s each), so about 25 minutes of CPU a corner, 100 minutes
-for the four corners, and as much again for the model fault if its row holds at every corner.
-That puts CI near 85 minutes on 8 cores unless the RF testbenches get cheaper. Ways that keep the
-figures: a step limit larger than 1/50 of the carrier period where a run shows the figures move
-less than their margin allows, and a bias and a reset whose nodes do not follow the carrier
-ripple. Neither has been tried yet.
+The model bench came after this table. It runs six bridge runs of 375 ns (3 to 12 s each), the
+limiter and quiescent sweeps and the model (seconds), and six runs of the whole extracted front
+end from the model's supply, 0.4 us each and 0.8 us below 3.5 Vpp, which take about nine tenths
+of its time. One run of the bench took 542 to 702 s in ``make sweeps`` (nine corners, eight at
+once), about 9.5 CPU minutes a corner. CI runs it at the four corners and again at each corner for
+the limiter fault on row model_supply, so it adds about 80 CPU minutes, and CI's time should rise
+from about 70 to about 80 minutes on 8 cores. This is an estimate from those runs, not CI's own
+time. Ways that keep the figures: a step limit larger than 1/50 of the carrier period where a run
+shows the figures move less than their margin allows, and a bias and a reset whose nodes do not
+follow the carrier ripple. Neither has been tried yet.

@@ -40,7 +40,8 @@ extraction of the drawn cells (capacitance only, parallel fingers merged), with 
 route in series with each pin on the antenna fixture. The whole-front-end rows ran on the
 extracted core, and the reset rows on the extracted bias and reset, in `signoff run
 signoff/frontend.toml`. The specification holds the reset on the schematic; its rows ran here on
-the extracted cells instead. No figure comes from a model yet.
+the extracted cells instead. That run came before the Verilog-A model; the model's figures follow
+the tables. doc/datasheet.rst has the results over every row with least, typical and most.
 
 | figure | limit | tt | ss_cold | ff_hot | sf_hot | testbench |
 |---|---|---|---|---|---|---|
@@ -86,17 +87,31 @@ limiter (see the limiter notes). Each drawn leaf also passed DRC, LVS and a shor
 the same CI run, at tt, ss_cold and ff_hot: the bridge alone gives 1.243 to 1.380 V into 45 kOhm
 at 4.5 Vpp, the extracted capacitances of RF1 and RF2 differ by 0.31% at most (limit 2%), and the
 figures of the pin clamps, the rail clamp, the limiter and the reset are in their configurations'
-tables under build/signoff. The four planted faults were caught. What is still open, the model
-among it, is listed with its reason in signoff/pending, which CI prints.
+tables under build/signoff. The four planted faults were caught.
+
+The Verilog-A envelope model (model/frontend.va, see the model notes) is fitted at each corner
+from block runs on the extracted cells and compared with the whole extracted front end at 3,
+3.25, 4.5, 5.25, 5.75 and 6 Vpp, off its fit amplitudes. In `make sweeps` at commit bd5658f the
+largest difference was 11.8 mV at tt, 18.3 mV at ss_cold, 12.8 mV at ff_hot and 11.2 mV at
+sf_hot (limit 60 mV), and 20.0 mV at most at the other temperature ends. The model's own supply
+at 4.5 Vpp into 45 kOhm was 1.309, 1.247, 1.375 and 1.361 V at those corners (our own row, at
+least 1.2 V). With the limiter's divider swapped, the fault planted on that row, the model's
+supply at 4.5 Vpp at tt falls to about 1.01 V. What is still open is listed with its reason in
+signoff/pending, which CI prints.
 
 ## Getting started
 
-The PDK is expected under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45 and `signoff` on the path.
+The PDK is expected under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45, OpenVAF and `signoff` on the path.
 
 ```
 make extract     # every cell drawn into build/gds, extracted, parallel fingers merged
 make carrier     # the main job: carrier onset at 4.5 Vpp at the typical corner
-make test        # the tests of the measurements (pytest)
+make test        # the tests of the measurements and the model fit (pytest)
+make model       # the Verilog-A model compiled by OpenVAF into build/model
+make sweeps      # the model fitted and compared at nine corners, swept from 1.5 to 6 Vpp
+make holdup      # the fitted models through a carrier gap and reader pulses
+make losses      # where the port power goes at 4.5 Vpp, schematic, tt and ss_cold
+make plots       # the datasheet's plots from build results
 ```
 
 `make sim BENCH=por CORNER=ss_cold` runs any other bench at one corner, and `bash .ci/run` runs
@@ -123,7 +138,8 @@ each block's shortest testbench at the crossings of the specification's ranges, 
 | cells | one hand-written SPICE subcircuit a block, and the top level frontend.sp |
 | layout | one KLayout script a cell, placing the PDK's PCells with straight wires (`make layout`) |
 | benches | ngspice testbenches, one a bench of the configuration |
-| frontend | Python product code: efficiency over whole carrier periods, largest terminal pair, our own measurement of rules LU.b and the wide-metal spacing, and the merge of parallel fingers in extracted netlists |
+| frontend | Python product code: efficiency over whole carrier periods, largest terminal pair, loss breakdown, the model's fit and bench, the long model runs, results table and plots, our own measurement of rules LU.b and the wide-metal spacing, and the merge of parallel fingers in extracted netlists |
+| model | the Verilog-A envelope model |
 | signoff | the configurations, the locked limits and the pending list |
 | tests | pytest cases, written test inputs in tests/cases, planted faults in tests/faults |
-| doc | the design review table and a note a block, with the failures met |
+| doc | the datasheet, the design review table and a note a block, with the failures met |
