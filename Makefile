@@ -24,8 +24,11 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # every drawn cell into build/gds, or CELLS="bridge pinclamp"
+# The PDK's PCell library writes its preprocessed modules under fixed names in the temporary
+# folder, so two builds at once (signoff builds faults side by side) get a private one each.
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/build.py
+	folder=$$(mktemp -d) && KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$folder klayout -zz -r layout/build.py; \
+	status=$$?; rm -rf $$folder; exit $$status
 
 # the core's picture in doc/
 picture: layout

@@ -156,12 +156,16 @@ Results
 -------
 
 Every figure in the table below comes from one CI run (``.ci/run``) on a clean clone of commit
-c9cb0d7, which ran ``signoff run`` on each configuration in signoff/. The netlist column says
-which netlist made it. "extracted" is Magic's extraction of the drawn cells, capacitance only,
+8500c5d, which ran ``signoff run`` on each configuration in signoff/. Every row was met there
+(and the figures other than the model's are those of the CI run before the model, on commit
+c9cb0d7, to the digit). That run failed two of its planted faults for reasons of the bench and
+the build, mended since (see the model and simulation notes). The netlist column says which
+netlist made a figure. "extracted" is Magic's extraction of the drawn cells, capacitance only,
 which the front end's configuration simulates with parallel fingers merged. "schematic" is the
-cells' SPICE files with their estimated wire loads. The whole-front-end rows ran on the extracted
-core with 0.185 Ohm of pin route in series with each pin. The model rows are in Model below. The
-table was generated from that run's build/signoff folder by ``python3 -m frontend.results``.
+cells' SPICE files with their estimated wire loads. The model rows come from the Verilog-A model
+fitted to the extracted cells and compared with the extracted core. The whole-front-end rows ran
+on the extracted core with 0.185 Ohm of pin route in series with each pin. The table was
+generated from that run's build/signoff folder by ``python3 -m frontend.results``.
 
 Least and most are taken over the corners listed, and tt is the typical corner's own value. A
 mismatch row gives the least and most over its samples. A stretch row is printed and gates nothing.

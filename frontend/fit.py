@@ -143,18 +143,35 @@ def fit_bridge(amplitude, supply, current, floor=5e-6, ceiling=250e-6):
 
 
 def fit_limiter(supply, current, floor=50e-9):
+    """Divider line from the lowest points, then the shunt from a few starts around the supply at
+    which it takes a tenth of its largest current, since a start far from the knee diverges."""
     supply, current = np.asarray(supply, dtype=float), np.asarray(current, dtype=float)
-    low = supply < 1.0
+    low = supply <= 0.3
     if low.sum() < 3:
-        raise FitError("the limiter fit needs points under 1 V")
+        raise FitError("the limiter fit needs points up to 0.3 V")
     r_divider = 1 / np.polyfit(supply[low], current[low], 1)[0]
-    start = [r_divider, 1e-7, float(supply.max()), 0.1]
+    shunt = current - supply / r_divider
+    knee = float(supply[np.argmax(shunt > 0.1 * shunt.max())])
+    top = int(np.argmax(supply))
     weight = 1 / (np.abs(current) + floor)
 
     def residual(p):
         return (limiter_current(dict(zip(LIMITER, p)), supply) - current) * weight
 
-    p, rms = least_squares(residual, start)
+    best = None
+    for v_shunt in (knee - 0.2, knee, knee + 0.4, knee + 0.8):
+        for slope in (0.05, 0.15):
+            drive = softplus((supply[top] - v_shunt) / (2 * slope))
+            start = [r_divider, max(shunt[top], 1e-12) / drive ** 2, v_shunt, slope]
+            try:
+                found = least_squares(residual, start)
+            except FitError:
+                continue
+            if best is None or found[1] < best[1]:
+                best = found
+    if best is None:
+        raise FitError("no start of the limiter fit converged")
+    p, rms = best
     _check("limiter", rms, *p)
     return dict(zip(LIMITER, p)), rms
 

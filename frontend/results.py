@@ -13,6 +13,9 @@ from pathlib import Path
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SPECIFICATION_SUFFIX = ".limits.toml"
 
+# benches whose figures come from the Verilog-A model, fitted to the netlists that signoff gives them
+MODEL_BENCHES = {"model"}
+
 
 class ResultsError(ValueError):
     """Results that can't give a trustworthy table."""
@@ -263,8 +266,10 @@ def collect(build, project):
                 entry.update(least=None, typical=None, most=None, runs="", netlist="", verdict="not measured")
             else:
                 least, typical, most, runs = summarize(row, mine)
-                kinds = sorted({netlist_of(value["netlist"], configuration, report, folder) for value in mine})
-                entry.update(least=least, typical=typical, most=most, runs=runs, netlist=" and ".join(kinds))
+                kinds = " and ".join(sorted({netlist_of(value["netlist"], configuration, report, folder) for value in mine}))
+                if entry["bench"] in MODEL_BENCHES:
+                    kinds = f"model, fitted to and compared with the {kinds} netlist"
+                entry.update(least=least, typical=typical, most=most, runs=runs, netlist=kinds)
             table.append(entry)
     return table
 

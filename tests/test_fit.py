@@ -40,6 +40,15 @@ def test_known_limiter_and_quiescent_recovered():
         assert found[name] == pytest.approx(KNOWN[name], rel=1e-3)
 
 
+def test_limiter_with_its_knee_low_in_the_sweep_recovered():
+    """The limiter of the divider-swap fault conducts from 0.7 V, far from a start at the top."""
+    swapped = KNOWN | {"i_shunt": 1.0e-5, "v_shunt": 0.72, "slope_shunt": 0.035}
+    supply = np.arange(0.0, 2.61, 0.02)
+    found, _ = fit.fit_limiter(supply, fit.limiter_current(swapped, supply))
+    for name in fit.LIMITER:
+        assert found[name] == pytest.approx(swapped[name], rel=1e-3)
+
+
 def test_settled_supply_balances_currents():
     supply = fit.settled_supply(KNOWN, 4.5, LOAD)
     assert 1.2 < supply < 1.4

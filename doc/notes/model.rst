@@ -204,6 +204,17 @@ The next run at ss_cold stopped at 3 Vpp with the supply still falling 45.5 mV/u
 (0.677 V against the model's 0.691 V start). Near 0.68 V the bridge's slope is weak, and the
 supply settled with a time constant of about 0.12 us. The runs below 3.5 Vpp now take 0.8 us.
 
+The first CI run with the model (commit 8500c5d, clean clone) caught the limiter fault at tt and
+ss_cold (the model's supply at 4.5 Vpp fell to 1.008 and 1.060 V) but stopped at sf_hot: the
+limiter fit started its shunt at the top of the sweep and its divider from every point under 1 V,
+while the swapped divider turns the shunt on from about 0.6 V. It ended with a negative scale,
+so the fault's row gave no value and signoff could not count it as caught. The divider line now
+comes from the points up to 0.3 V and the shunt fit from eight starts around the supply at which
+it takes a tenth of its largest current, keeping the best. On the CI run's own limiter records
+this gives the same fits to four digits at the four corners and fits the fault at all four, where
+the worst weighted residual, 0.096 at ss_cold, lies just under the 0.1 at which a fit is refused.
+A test recovers such a low knee.
+
 CPU
 ---
 

@@ -223,8 +223,15 @@ limiter and quiescent sweeps and the model (seconds), and six runs of the whole 
 end from the model's supply, 0.4 us each and 0.8 us below 3.5 Vpp, which take about nine tenths
 of its time. One run of the bench took 542 to 702 s in ``make sweeps`` (nine corners, eight at
 once), about 9.5 CPU minutes a corner. CI runs it at the four corners and again at each corner for
-the limiter fault on row model_supply, so it adds about 80 CPU minutes, and CI's time should rise
-from about 70 to about 80 minutes on 8 cores. This is an estimate from those runs, not CI's own
-time. Ways that keep the figures: a step limit larger than 1/50 of the carrier period where a run
+the limiter fault on row model_supply. In CI on a clean clone of commit 8500c5d (empty HOME, 8
+cores) the four model runs took 556 to 647 s each and the fault's model runs 641 to 717 s each,
+and CI took 84 min 58 s with 485 min of user CPU. signoff ran the spec rows of
+signoff/frontend.toml in 56 min and its faults in 23 min, and the fault's model runs went one
+corner after another, so they alone hold the last 30 minutes or so of CI once its fault runs at
+every corner (in that run it stopped at sf_hot, see the model notes). With that, CI is expected
+near 95 minutes. That run ended in SIGNOFF FAIL for signoff/frontend.toml on two faults: the
+model fault at sf_hot, and bias_startup_gate, whose build failed because the PDK's PCell library
+writes its preprocessed modules under fixed names in the temporary folder, and two fault builds
+ran side by side. ``make layout`` now gives KLayout a temporary folder of its own. Ways that keep the figures: a step limit larger than 1/50 of the carrier period where a run
 shows the figures move less than their margin allows, and a bias and a reset whose nodes do not
 follow the carrier ripple. Neither has been tried yet.

@@ -95,8 +95,10 @@ from block runs on the extracted cells and compared with the whole extracted fro
 largest difference was 11.8 mV at tt, 18.3 mV at ss_cold, 12.8 mV at ff_hot and 11.2 mV at
 sf_hot (limit 60 mV), and 20.0 mV at most at the other temperature ends. The model's own supply
 at 4.5 Vpp into 45 kOhm was 1.309, 1.247, 1.375 and 1.361 V at those corners (our own row, at
-least 1.2 V). With the limiter's divider swapped, the fault planted on that row, the model's
-supply at 4.5 Vpp at tt falls to about 1.01 V. What is still open is listed with its reason in
+least 1.2 V), the same as in CI on a clean clone of commit 8500c5d. With the limiter's divider
+swapped, the fault planted on that row, the model's supply at 4.5 Vpp fell to 1.008 V at tt and
+1.060 V at ss_cold in that CI run. CI now takes about 85 to 95 minutes on 8 cores (see the
+simulation notes). What is still open is listed with its reason in
 signoff/pending, which CI prints.
 
 ## Getting started
