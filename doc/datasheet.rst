@@ -228,7 +228,8 @@ CI prints, and no release can be cut while one does. None is marked out of reach
   make it 220 um wide, and it stands past the supply buses.
 * CI takes longer than the 30 minutes it aims at on 8 cores. Before the model it took 68 to 70
   minutes in two clean-clone runs, and the RF testbenches on the extracted core took 324 of its 412
-  CPU minutes. The model bench and its fault add about 80 CPU minutes (see the simulation notes).
+  CPU minutes. The model bench and its fault add about 80 CPU minutes, and CI took 80 min 57 s on
+  a clean clone of commit a94c52f (see the simulation notes).
 
 The two stretch rows are missed and stay printed. The efficiency at tt is 31.7% against 35%, and
 the supply at 3.5 Vpp at tt is 0.930 V against 1.0 V (CI run, extracted core).

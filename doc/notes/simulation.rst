@@ -228,8 +228,10 @@ cores) the four model runs took 556 to 647 s each and the fault's model runs 641
 and CI took 84 min 58 s with 485 min of user CPU. signoff ran the spec rows of
 signoff/frontend.toml in 56 min and its faults in 23 min, and the fault's model runs went one
 corner after another, so they alone hold the last 30 minutes or so of CI once its fault runs at
-every corner (in that run it stopped at sf_hot, see the model notes). With that, CI is expected
-near 95 minutes. That run ended in SIGNOFF FAIL for signoff/frontend.toml on two faults: the
+every corner (in that run it stopped at sf_hot, see the model notes). On a clean clone of commit
+a94c52f, with that fault at all four corners, CI took 80 min 57 s with 473 min of user CPU: 53 min
+for the spec rows of signoff/frontend.toml and 22 min for its faults, every configuration SIGNOFF
+PASS. That is 2.7 times the 30 minutes CI aims at. The run on 8500c5d ended in SIGNOFF FAIL for signoff/frontend.toml on two faults: the
 model fault at sf_hot, and bias_startup_gate, whose build failed because the PDK's PCell library
 writes its preprocessed modules under fixed names in the temporary folder, and two fault builds
 ran side by side. ``make layout`` now gives KLayout a temporary folder of its own. Ways that keep the figures: a step limit larger than 1/50 of the carrier period where a run

@@ -97,8 +97,9 @@ sf_hot (limit 60 mV), and 20.0 mV at most at the other temperature ends. The mod
 at 4.5 Vpp into 45 kOhm was 1.309, 1.247, 1.375 and 1.361 V at those corners (our own row, at
 least 1.2 V), the same as in CI on a clean clone of commit 8500c5d. With the limiter's divider
 swapped, the fault planted on that row, the model's supply at 4.5 Vpp fell to 1.008 V at tt and
-1.060 V at ss_cold in that CI run. CI now takes about 85 to 95 minutes on 8 cores (see the
-simulation notes). What is still open is listed with its reason in
+1.060 V at ss_cold in that CI run. CI on a clean clone of commit a94c52f took 80 min 57 s on 8
+cores, with every configuration SIGNOFF PASS and the model fault caught at all four corners (see
+the simulation notes). What is still open is listed with its reason in
 signoff/pending, which CI prints.
 
 ## Getting started
