@@ -173,3 +173,21 @@ the model's inner gate node. The residual also holds the apparent loss that gear
 gives capacitors, and numerical error. The row ``losses_residual`` in signoff/losses/losses.toml
 holds it between -10% and 10%, which still catches a part with a wrong sign or a large part left
 out.
+
+Failures
+--------
+
+These were met while the testbench was built, each before its results above.
+
+* The PSP model reports the terminal currents of a DC solution only, with source and drain
+  exchanged where the netlist's drain is the lower terminal, so the first powers had wrong signs.
+  The testbench now turns each current back into the one that enters the terminal named in the
+  netlist.
+* Saving the model's inner gate node by name saved nothing, without an error. The testbench
+  saves all nodes and keeps only the last 210 periods, so a record is about 20 MB.
+* Taking the up diodes' DC current alone (total less charging current) left 8.4% of the port
+  power unaccounted. The diodes' whole current is taken now, which is exact over whole periods.
+* signoff refused a testbench that no row used, since its deck never uses {vdd}. The residual row
+  of signoff/losses/losses.toml, with its reason, holds it now.
+* The first ``make losses`` failed because the post script still gave the run's end as 1.5 us
+  after the run was cut to 1 us. The window check caught it, and the argument was corrected.

@@ -29,7 +29,7 @@ corners is off by their spread.
 
    * - parameter
      - meaning
-     - tt fit
+     - tt fit (make sweeps at bd5658f, extracted cells)
    * - voc_offset, voc_gain
      - bridge's open-circuit level, V and V/Vpp
      - -0.3168, 0.3789
@@ -66,7 +66,8 @@ extractions in CI:
   0.1 V steps, at 2.5, 3.5, 4, 5, 5.5 and 6.5 Vpp (benches/model_bridge.sp). Each point starts
   from its own operating point and runs 15 ns, and the mean current over the last ten carrier
   periods is taken. At 4.5 Vpp at tt, 40 ns runs moved the current by at most 1.1% from 1.1 V up,
-  where the front end settles, and by up to 4.5% at 0.2 V (plain ngspice on the extracted bridge);
+  where the front end settles, and by up to 4.5% at 0.2 V (plain ngspice runs of the extracted bridge
+  made while the bench was written, before any commit of it);
 * the limiter on a DC sweep of 0 to 2.6 V (benches/model_limiter.sp);
 * the bias, the reset and the rail clamp on a 260 us ramp to 2.6 V (benches/model_quiescent.sp),
   since the bias and the reset hold state and an operating point can find the bias off.
@@ -192,8 +193,8 @@ resistance, :math:`I = (V_p/\pi R)(\sin\theta - \theta\cos\theta)`. It missed th
 20 to 35% over most of the grid at tt, because the bridge here is not diode-limited: behind 200 Ohm and the pins'
 reactance, MN's channel sets a conductance that grows with the amplitude, and the current falls
 linearly with VDD before a short knee. The softplus form above replaced it, with settled supplies
-on 45 kOhm within 14 mV of the block runs' own from 2.5 to 6.5 Vpp (a first fit to runs of the
-extracted bridge at tt).
+on 45 kOhm within 14 mV of the block runs' own from 2.5 to 6.5 Vpp (a first fit to plain ngspice
+runs of the extracted bridge at tt, made before any commit of the bench).
 
 The first run at ss_cold stopped at its first bridge point, because the bench took ngspice's
 "Dynamic gmin stepping failed" warning for a failed measure. The operating point at 0.2 V held
