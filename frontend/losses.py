@@ -1,12 +1,11 @@
 """Loss breakdown: where the real power into the antenna port goes, over whole carrier periods."""
 
-import argparse
 import os
 import sys
 
 import numpy as np
 
-from frontend.pce import SAMPLES_PER_PERIOD, uniform, window
+from frontend.pce import SAMPLES_PER_PERIOD, record_parser, uniform, window
 from frontend.waveform import RecordError, read_wrdata
 
 # Drain, gate, source and bulk of each bridge and pin clamp MOS as record columns, None for VSS.
@@ -163,13 +162,7 @@ def breakdown(time, record, load_resistance, frequency, periods, stop):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
-    parser.add_argument("--frequency", type=float, required=True, help="carrier frequency in Hz")
-    parser.add_argument("--periods", type=int, required=True, help="whole periods to integrate, an even number")
-    parser.add_argument("--stop", type=float, required=True, help="end of the run in s")
-    parser.add_argument("--load", type=float, required=True, help="load resistance in Ohm")
-    args = parser.parse_args(argv)
+    args = record_parser(__doc__, "whole periods to integrate, an even number").parse_args(argv)
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.record)
     names = columns()

@@ -67,13 +67,19 @@ def efficiency(time, port_voltage, port_current, load_voltage, load_resistance, 
     return percent, port_power, load_power
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def record_parser(description, periods="whole periods to integrate"):
+    """Arguments of a measurement over whole carrier periods at the end of one run's record."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("record", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
     parser.add_argument("--frequency", type=float, required=True, help="carrier frequency in Hz")
-    parser.add_argument("--periods", type=int, required=True, help="whole periods to integrate")
+    parser.add_argument("--periods", type=int, required=True, help=periods)
     parser.add_argument("--stop", type=float, required=True, help="end of the run in s")
     parser.add_argument("--load", type=float, required=True, help="load resistance in Ohm")
+    return parser
+
+
+def main(argv=None):
+    parser = record_parser(__doc__)
     parser.add_argument("--port", default="v(port)", help="port voltage column")
     parser.add_argument("--current", default="i(vsense)", help="port current column")
     parser.add_argument("--vdd", default="v(vdd)", help="load voltage column")
