@@ -1,11 +1,13 @@
 """Fit the envelope model at one corner and compare it with the whole front end."""
 
+import argparse
 import csv
 import json
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -42,12 +44,18 @@ class BenchError(Exception):
     pass
 
 
-def deck(template, folder, name, params, files):
+def deck(template, folder, name, params, files, record=None):
     """A bench deck for this run: its header and netlist includes pointed at signoff's files and
-    its parameters set after the deck's own."""
+    its parameters set after the deck's own. record renames the file that the deck writes, so
+    that runs side by side in one folder keep their own."""
     text = (ROOT / "benches" / template).read_text()
     for placeholder, path in files.items():
         text = text.replace(f".include {placeholder}\n", f'.include "{path}"\n')
+    if record:
+        written, own = record
+        if f"wrdata {written} " not in text:
+            raise BenchError(f"benches/{template} writes no {written}")
+        text = text.replace(f"wrdata {written} ", f"wrdata {own} ")
     lines = "".join(f".param {key}={value}\n" for key, value in params.items())
     head, control, tail = text.partition("\n.control\n")
     if not control:
@@ -89,13 +97,25 @@ def grid(low, high, step):
     return np.round(np.arange(low, high + step / 2, step), 6)
 
 
+def side_by_side(task, items):
+    """task on each item, one ngspice run a core at most, results in the items' order. Every run
+    finishes before the first error is raised."""
+    workers = max(1, min(len(items), len(os.sched_getaffinity(0))))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(task, item) for item in items]
+    return [future.result() for future in futures]
+
+
 def run_blocks(folder, files):
     supplies = grid(*BRIDGE_GRID)
-    amplitude, supply, current = [], [], []
-    for level in FIT_AMPLITUDES:
+
+    def bridge_run(level):
         params = {"vpp": level, "vlow": BRIDGE_GRID[0], "vhigh": BRIDGE_GRID[1], "vstep": BRIDGE_GRID[2]}
-        path = deck("model_bridge.sp", folder, f"bridge_{level:g}", params, files)
-        for held, flowing in fit.read_points(ngspice(path), len(supplies)):
+        return ngspice(deck("model_bridge.sp", folder, f"bridge_{level:g}", params, files))
+
+    amplitude, supply, current = [], [], []
+    for level, text in zip(FIT_AMPLITUDES, side_by_side(bridge_run, FIT_AMPLITUDES)):
+        for held, flowing in fit.read_points(text, len(supplies)):
             amplitude.append(level)
             supply.append(held)
             current.append(flowing)
@@ -147,18 +167,22 @@ def run_model(folder, params, amplitudes):
 def run_frontend(folder, files, level, start):
     stop = LOW_AMPLITUDE_STOP if level < 3.5 else FRONTEND_STOP
     params = {"vpp": level, "vstart": f"{start:.4f}", "tstop": stop}
-    path = deck("model_frontend.sp", folder, f"frontend_{level:g}", params, files)
+    record = f"port_{level:g}.dat"
+    path = deck("model_frontend.sp", folder, f"frontend_{level:g}", params, files, ("port.dat", record))
     text = ngspice(path)
     supply, drift = value(text, "supply_v", path), value(text, "drift_mv_us", path)
     if abs(drift) > WORST_DRIFT_MV_US:
         raise BenchError(f"{path.name}: the supply still drifts {drift:.1f} mV/us at the end")
-    time, (port_voltage, port_current, load_voltage) = read_wrdata(path.parent / "port.dat", ["vport", "iport", "vload"])
-    (path.parent / "port.dat").rename(path.parent / f"port_{level:g}.dat")
+    time, (port_voltage, port_current, load_voltage) = read_wrdata(folder / record, ["vport", "iport", "vload"])
     percent, _, _ = efficiency(time, port_voltage, port_current, load_voltage, LOAD, FREQUENCY, PCE_PERIODS, stop)
     return supply, drift, percent
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fit-only", action="store_true",
+                        help="stop after the fit and the model's own supply, without the whole front end")
+    args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         files = {"header.spice": os.environ["SIGNOFF_HEADER"], "cells.spice": os.environ["SIGNOFF_NETLIST"]}
@@ -173,12 +197,19 @@ def main():
         model = run_model(folder, params, sorted({*COMPARE_AMPLITUDES, *FIT_AMPLITUDES}))
 
         rows = []
-        for level in COMPARE_AMPLITUDES:
-            supply, drift, percent = run_frontend(folder, files, level, model[level])
-            rows.append((level, model[level], supply, percent, drift))
+        if not args.fit_only:
+            runs = side_by_side(lambda level: run_frontend(folder, files, level, model[level]), COMPARE_AMPLITUDES)
+            rows = [(level, model[level], supply, percent, drift)
+                    for level, (supply, drift, percent) in zip(COMPARE_AMPLITUDES, runs)]
     except (BenchError, fit.FitError, RecordError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+
+    for name, residual in residuals.items():
+        print(f"{name}_fit_rms = {residual:.4g}")
+    print(f"model_supply_v = {model[MAIN_AMPLITUDE]:.5f}")
+    if args.fit_only:
+        return 0
 
     with open(folder / "compare.csv", "w", newline="") as out:
         table = csv.writer(out)
@@ -187,11 +218,8 @@ def main():
 
     errors = [abs(model_v - transistor_v) for _, model_v, transistor_v, _, _ in rows]
     worst = int(np.argmax(errors))
-    for name, residual in residuals.items():
-        print(f"{name}_fit_rms = {residual:.4g}")
     print(f"err_mv = {1e3 * errors[worst]:.3f}")
     print(f"err_at_vpp = {rows[worst][0]:g}")
-    print(f"model_supply_v = {model[MAIN_AMPLITUDE]:.5f}")
     print(f"drift_max_mv_us = {max(abs(row[4]) for row in rows):.3f}")
     return 0
 

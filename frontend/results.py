@@ -14,7 +14,7 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SPECIFICATION_SUFFIX = ".limits.toml"
 
 # benches whose figures come from the Verilog-A model, fitted to the netlists that signoff gives them
-MODEL_BENCHES = {"model"}
+MODEL_BENCHES = {"model", "model_fit"}
 
 
 class ResultsError(ValueError):
