@@ -15,8 +15,11 @@ xloadn logic POR_N 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1
 .control
 * A 100 ns step limit reads the same release and hysteresis as 5 ns to within 0.01 mV, and it
 * runs through the oscillation of a reset whose hysteresis switch has the wrong phase. At
-* 200 ns an earlier version of the reset stopped with "timestep too small" at its release in a
-* few mismatch samples at ff_hot and sf_hot.
+* 200 ns a few mismatch samples at tt, ff_hot and sf_hot stop with "timestep too small" where
+* the reset switches.
+* The run ends once the reset has asserted again on the falling supply, which is after every
+* crossing that the measures below read.
+stop when time > 1m when v(POR_N) < 0.1
 tran 0.5u 2m 0 100n
 
 * POR_N against half the supply

@@ -12,13 +12,17 @@ xdut VDD 0 IB POR_N por
 xloadp logic POR_N VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 xloadn logic POR_N 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1
 
-.control
-tran 1u 1m 0 50n
+* POR_N against half the supply, for the end of the run
+blevel level 0 v = v(POR_N) - 0.5*v(VDD)
 
-* POR_N against half the supply; a reset that never releases prints 0
-let level = v(POR_N) - 0.5*v(VDD)
+.control
+* The run ends once the reset has released. One that never releases runs the whole ramp.
+stop when v(level) > 0.1
+tran 1u 1m 0 100n
+
+* a reset that never releases prints 0
 let t_rise = 0
-meas tran t_rise when level=0 rise=1 td=0.1m
+meas tran t_rise when v(level)=0 rise=1 td=0.1m
 let rise_v = 0
 if t_rise > 0
   meas tran rise_v find v(VDD) at=t_rise

@@ -27,7 +27,15 @@ xonen logicone outone 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1
 xdoublep logicdouble outdouble VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 xdoublen logicdouble outdouble 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1
 
+* each output against half the supply, for the end of the run
+blevelhalf levelhalf 0 v = v(outhalf) - 0.5*v(VDD)
+blevelone levelone 0 v = v(outone) - 0.5*v(VDD)
+bleveldouble leveldouble 0 v = v(outdouble) - 0.5*v(VDD)
+
 .control
+* The run ends once all three resets have released, after the crossings that the measures
+* below read. A reset that never releases runs the whole ramp.
+stop when v(levelhalf) > 0.1 when v(levelone) > 0.1 when v(leveldouble) > 0.1
 tran 0.5u 1m 0 100n
 
 * each output against half the supply
