@@ -15,12 +15,12 @@ all: test
 test:
 	python3 -m pytest -q tests
 
-# the main job: carrier onset at 4.5 Vpp, typical corner
-carrier:
+# the main job: carrier onset at 4.5 Vpp, typical corner, on the extracted core
+carrier: extract
 	signoff sim $(CONFIG) carrier --corner tt
 
 # one bench at one corner, for example make sim BENCH=por CORNER=ss_cold
-sim:
+sim: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # every drawn cell into build/gds, or CELLS="bridge pinclamp"
