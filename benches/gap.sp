@@ -11,9 +11,14 @@ carrier gap and abrupt return into the logic load
 .param gap_from={92/915e6} gap_to={1922/915e6}
 .ic v(vdd)=1.3
 
+* Without the carrier there is nothing for 21.8 ps steps to follow, so this testbench takes
+* ngspice's default trtol and a 0.5 ns step limit. The truncation error then keeps the steps
+* short while the carrier is on, and the 2 us gap costs few points.
+.options trtol=7
+
 .control
 save v(vdd) v(por_n) v(xdut.xrc.gate)
-tran 20p 2.7u 0 21.8p
+tran 20p 2.7u 0 0.5n
 
 * the clamp gate from the return on
 meas tran clamp_gate_v max v(xdut.xrc.gate) from=2.1u to=2.7u

@@ -34,6 +34,59 @@ def largest_pair(time, nodes, ground=True):
     return float(spread[at]), float(time[at]), index(high[at]), index(low[at])
 
 
+def between_samples(time, nodes, ground=True):
+    """Largest pair as largest_pair finds it, with each peak of the spread taken from the parabola
+    through the pair's voltage at the sample and its two neighbours. A carrier peak falls between
+    samples, and at 1/50 of a period the highest sample can lie 0.2% under it.
+
+    Every local maximum of the spread is refined, since the highest sample need not belong to the
+    highest peak. A vertex that is not concave, falls outside its two neighbours or bends by more
+    than 5% of the value over the two steps keeps the sample, so an edge (a record zeroed before
+    its window, a switching event) is never stretched into a peak. Returns the voltage, the time
+    and the two node indices, as largest_pair does.
+    """
+    volts, at, high, low = largest_pair(time, nodes, ground)
+    if np.any(np.diff(time) <= 0):
+        raise RecordError("time does not rise")
+    table = np.vstack([*nodes, np.zeros(len(time))]) if ground else np.vstack(nodes)
+    columns = np.arange(len(time))
+    top = np.argmax(table, axis=0)
+    bottom = np.argmin(table, axis=0)
+    spread = table[top, columns] - table[bottom, columns]
+
+    # local maxima away from the ends
+    inner = np.flatnonzero((spread[1:-1] >= spread[:-2]) & (spread[1:-1] >= spread[2:])) + 1
+    if len(inner) == 0:
+        return volts, at, high, low
+    before = table[top[inner], inner - 1] - table[bottom[inner], inner - 1]
+    middle = spread[inner]
+    after = table[top[inner], inner + 1] - table[bottom[inner], inner + 1]
+    left = time[inner] - time[inner - 1]
+    right = time[inner + 1] - time[inner]
+
+    # y = middle + slope x + curve x^2 around each sample
+    rise, fall = (middle - before) / left, (after - middle) / right
+    curve = (fall - rise) / (left + right)
+    slope = rise + curve * left
+    with np.errstate(divide="ignore", invalid="ignore"):
+        offset = -slope / (2 * curve)
+        peak = middle - slope**2 / (4 * curve)
+    smooth = np.abs(curve) * left * right <= 0.05 * np.abs(middle)
+    usable = (curve < 0) & smooth & (offset >= -left) & (offset <= right)
+    peak = np.where(usable, peak, middle)
+    offset = np.where(usable, offset, 0.0)
+
+    best = int(np.argmax(peak))
+    if peak[best] <= volts:
+        return volts, at, high, low
+
+    def index(row):
+        return -1 if ground and row == len(nodes) else int(row)
+
+    sample = inner[best]
+    return float(peak[best]), float(time[sample] + offset[best]), index(top[sample]), index(bottom[sample])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", help="wrdata file, relative to $SIGNOFF_DIR when that is set")
@@ -44,7 +97,7 @@ def main(argv=None):
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.record)
     try:
         time, nodes = read_wrdata(path, args.nodes)
-        volts, at, high, low = largest_pair(time, nodes)
+        volts, at, high, low = between_samples(time, nodes)
     except RecordError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
