@@ -117,9 +117,9 @@ logic, EN is tied to VDD and POR_N drives the logic's reset input. Nothing else 
 the front end, because the storage capacitor is on chip.
 
 For example, with the logic taken as 45 kOhm and 4.5 Vpp on the pins at ss_cold, the supply
-crosses 1.1 V 1.20 us after the carrier starts, the reset lets go at 1.87 us with VDD at 1.223 V,
-and VDD settles at 1.236 V. The logic then gets 33.9 uW of the 116.5 uW that enters the antenna
-port (29.1%). These figures are from the CI run described under Results (carrier testbench,
+crosses 1.1 V 1.20 us after the carrier starts, the reset lets go at 1.87 us with VDD at 1.224 V,
+and VDD settles at 1.236 V. The logic then gets 33.9 uW of the 116.9 uW that enters the antenna
+port (29.0%). These figures are from the CI run described under Results (carrier testbench,
 extracted core).
 
 The front end has no modulator. A backscatter switch across the antenna pins is not part of this
@@ -138,9 +138,9 @@ the main operating point.
 
 At 6 Vpp the 2.5 V limit is held by the bridge's own drop rather than by the limiter. The EMF's
 peak is 3.0 V, and MP conducts only while its pin is about a PMOS threshold above VDD. With the
-logic load the supply peaks at 1.797 to 1.925 V over the corners (row ``vmax``). With no load and
-EN low, the worst case for the limiter, it settles at 2.031 to 2.172 V (row ``vmax_open``), and at
-2.174 V at most over the 20 mismatch samples at sf_hot. These are CI run figures on the extracted
+logic load the supply peaks at 1.799 to 1.925 V over the corners (row ``vmax``). With no load and
+EN low, the worst case for the limiter, it settles at 2.031 to 2.171 V (row ``vmax_open``), and at
+2.173 V at most over the 20 mismatch samples at sf_hot. These are CI run figures on the extracted
 core. At those supplies the limiter draws less than it does at 2.4 V, which is 9.23 uA at ff_hot,
 1.22 uA at tt and 0.51 uA at ss_cold (CI run, knee). Note that the settled testbench still drifts
 by about 6 mV/us at the end of its 1.5 us at tt and sf_hot. A 4 us schematic run at sf_hot in the
@@ -156,16 +156,15 @@ Results
 -------
 
 Every figure in the table below comes from one CI run (``.ci/run``) on a clean clone of commit
-8500c5d, which ran ``signoff run`` on each configuration in signoff/. Every row was met there
-(and the figures other than the model's are those of the CI run before the model, on commit
-c9cb0d7, to the digit). That run failed two of its planted faults for reasons of the bench and
-the build, mended since (see the model and simulation notes). The netlist column says which
-netlist made a figure. "extracted" is Magic's extraction of the drawn cells, capacitance only,
-which the front end's configuration simulates with parallel fingers merged. "schematic" is the
-cells' SPICE files with their estimated wire loads. The model rows come from the Verilog-A model
-fitted to the extracted cells and compared with the extracted core. The whole-front-end rows ran
-on the extracted core with 0.185 Ohm of pin route in series with each pin. The table was
-generated from that run's build/signoff folder by ``python3 -m frontend.results``.
+97b7fd2 with an empty HOME, which ran ``signoff run`` on each configuration in signoff/ and took
+57 min 15 s on 8 cores with 410 min of user CPU. Every row was met and every planted fault was
+caught. The netlist column says which netlist made a figure. "extracted" is Magic's extraction of
+the drawn cells, capacitance only, which the front end's configuration simulates with parallel
+fingers merged. "schematic" is the cells' SPICE files, which carry no wire loads. The model rows
+come from the Verilog-A model fitted to the extracted cells and compared with the extracted core.
+The whole-front-end rows ran on the extracted core with 0.185 Ohm of pin route in series with
+each pin. The table was generated from that run's build/signoff folder by ``python3 -m
+frontend.results``.
 
 Least and most are taken over the corners listed, and tt is the typical corner's own value. A
 mismatch row gives the least and most over its samples. A stretch row is printed and gates nothing.
@@ -226,13 +225,13 @@ CI prints, and no release can be cut while one does. None is marked out of reach
   runs of the design review (findings P2 and P3). No row or testbench holds this yet.
 * The core is 342 by 259 um against the 250 by 250 um of the plan. The reset's 200 um load bars
   make it 220 um wide, and it stands past the supply buses.
-* CI takes longer than the 30 minutes it aims at on 8 cores. Before the model it took 68 to 70
-  minutes in two clean-clone runs, and the RF testbenches on the extracted core took 324 of its 412
-  CPU minutes. The model bench and its fault add about 80 CPU minutes, and CI took 80 min 57 s on
-  a clean clone of commit a94c52f (see the simulation notes).
+* CI takes longer than the 30 minutes and 200 CPU minutes that it aims at: 55 min 58 s with
+  398 min of user CPU and 57 min 15 s with 410 min in the two clean-clone runs of this version on
+  8 cores. The RF testbenches on the extracted core take most of it, and more than half of each
+  of their iterations goes to the devices of the bias and the reset (see the simulation notes).
 
-The two stretch rows are missed and stay printed. The efficiency at tt is 31.7% against 35%, and
-the supply at 3.5 Vpp at tt is 0.930 V against 1.0 V (CI run, extracted core).
+The two stretch rows are missed and stay printed. The efficiency at tt is 31.6% against 35%, and
+the supply at 3.5 Vpp at tt is 0.931 V against 1.0 V (CI run, extracted core).
 
 Model
 -----
@@ -465,7 +464,8 @@ The NMOS lose most, more than a third of the port power with their reverse condu
 carrier's zero crossings, where a pin has left VSS while the opposite pin still holds its gate
 above threshold. The pin clamps' 8% is the charging current of the up diodes' junction
 capacitance through their series resistance. These schematic runs read an efficiency 0.4 points
-under the extracted core's at tt and 0.3 points under at ss_cold (the CI run's 31.7% and 29.1%).
+under the extracted core's at tt and 0.3 points under at ss_cold (31.7% and 29.1% over 4 us in
+the CI run on commit 8500c5d).
 
 Port note
 ---------

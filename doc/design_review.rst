@@ -246,3 +246,92 @@ on the schematic. Its findings:
      - cosmetic (EN is a test pin)
      - Stated in the bias notes.
      - the bias notes
+
+Review of the landing with every row met on the extracted core
+---------------------------------------------------------------
+
+A reading of a clean clone with every row met at every corner on the extracted core (CI in 71
+minutes on 8 cores), with runs of its own on that core, found what a tag would still fail. Q14
+is closed and Q7 is mended in part, since CI is shorter but still over its aim. The others are
+open and listed here with what they need.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - The up clamp is a 2 by 2 um dpantenna with about 43 kOhm of series resistance in the
+       kit's model: a pin zap has no path, and charging its junction costs 8.4% of the port power
+       at tt (loss breakdown, schematic).
+     - blocks ESD, costs efficiency
+     - Open. Pad diodes with a low series resistance, an up path that stays out of the rectified
+       current, and a pin HBM testbench.
+     - not yet
+   * - Q2
+     - After a 2 us reader pulse at 90% depth (4.5 Vpp, extracted core) the supply comes back
+       through 0.85 V with POR_N high at tt, ss_cold, ff_hot and fs_cold (findings P2 and P3).
+     - blocks the reset's function
+     - Open. A reset that asserts whenever the supply falls below its falling level and holds
+       until the supply is back, with or without the bias.
+     - listed in signoff/pending (reset_gap)
+   * - Q3
+     - EN low for 1 us with the carrier on leaves POR_N at 0.999 of VDD (tt, ss_cold), while the
+       datasheet says that EN low holds POR_N low.
+     - untrue text
+     - Open. POR_N follows EN within a short time, or the datasheet gives the shortest EN pulse
+       that acts, with a row on it.
+     - not yet
+   * - Q4
+     - At 8 and 10 Vpp the supply reaches 2.61 to 3.33 V and the pin pair 3.82 to 4.77 V: the
+       limiter's VDD/5 tap drives its shunt with no gain.
+     - blocks survival near a reader
+     - Open. A limiter with gain whose shunt acts at the pins, with rows at 8 and 10 Vpp.
+     - not yet
+   * - Q5
+     - A backscatter switch that shorts the pins takes the supply below the reset's falling level
+       within 0.2 us, far shorter than a reply's states.
+     - blocks the backscatter mode
+     - Open. A partial switch sized so that the supply holds through the longest state.
+     - not yet
+   * - Q6
+     - The reset's release at the crossings is 1.112 and 1.124 V (ss, bcs) and 0.816 V (ff, wcs,
+       85 C) (finding P1).
+     - blocks the release range at the crossings
+     - Open. A trip current that does not follow the rhigh sheet resistance.
+     - listed in signoff/pending (crossings)
+   * - Q7
+     - CI took 71 to 81 min on 8 cores and 423 to 473 min of user CPU, against the 120 minutes
+       in which a landing must finish, on a machine that may have fewer cores.
+     - blocks every new mode from landing
+     - KLU and trtol=20 for the whole front end, a 3 us carrier testbench, a gap testbench whose
+       step follows its truncation error, reset and trip testbenches that stop after their last
+       crossing, a fit-only model testbench for the model's fault, the model's runs side by side,
+       and the other configurations beside the front end's in CI. Every row, corner, sample count
+       and fault kept. What was tried and did not help is in the simulation notes. CI still takes
+       about twice its aim, and more than half of each RF iteration is the bias and the reset.
+     - CI's own time and the budget table in the simulation notes (clean-clone CI of 97b7fd2:
+       57 min 15 s, 410 min of user CPU); ci_time stays in signoff/pending
+   * - Q8
+     - The datasheet and README said that the schematic carries estimated wire loads, that EN low
+       holds POR_N low, and named a 68-minute run beside an 81-minute one.
+     - untrue text
+     - The README names one CI run, and the sentences on wire loads are mended. EN is open with
+       Q3.
+     - the README and the datasheet as they stand; EN not yet
+   * - Q14
+     - On a fresh clone the README's main job, ``make carrier``, stopped at once because it needs
+       the extracted core.
+     - blocks a new user
+     - ``make carrier`` and ``make sim`` build the layout and the extraction first.
+     - the README's two commands on a fresh clone of a4d81c1 with an empty HOME: ``make
+       carrier`` in 374 s, then ``make test``, both exit 0
+
+The reviewer of the drafts for the next work added Q9 to Q13: the limiter must act at the pins to
+hold 10 Vpp (Q9), the depth of the backscatter switch must be set on a matched antenna (Q10), the
+reset's dip rows must check its release too (Q11), the closed switch needs a settled run with EN and
+MOD high (Q12), and the CPU figures of the next steps must add up (Q13). They are open with Q1 to Q6.

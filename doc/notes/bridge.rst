@@ -369,7 +369,7 @@ The carrier testbench on the whole front end at 4.5 Vpp, read over the last 400 
 of 4 us. The extracted figures come from CI's ``signoff run signoff/frontend.toml`` on a clean
 clone (extracted core, 0.185 Ohm of pin route in series with each pin), the schematic ones from
 ``signoff sim signoff/frontend.toml carrier --corner C --schematic`` on the same sources (the
-schematic with its estimated wire loads and the same pin route resistance).
+schematic carries no wire loads but the same pin route resistance).
 
 .. list-table:: Carrier at 4.5 Vpp
    :header-rows: 1

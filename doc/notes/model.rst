@@ -91,7 +91,12 @@ model's own supply at that amplitude. Runs at 4.5 Vpp and above last 0.4 us, and
 last 100 periods, and a run whose supply still drifts by more than 25 mV/us at its end fails the
 bench. The bench prints err_mv, the largest difference, and model_supply_v, the model's supply at
 4.5 Vpp, and writes compare.csv with the efficiency of each transistor run over its last 100
-periods.
+periods. The six bridge runs, and then the six transistor runs, go side by side, one ngspice
+thread each and no more at once than the cores.
+
+The row model_supply and its planted fault read the testbench ``model_fit``, the same command with
+``--fit-only``: block runs, fit, compiled model and its sweep, without the transistor runs. The
+model testbench fits again at the same corner, from the same netlists, before it compares.
 
 .. list-table:: Model minus transistors (mV), make sweeps at bd5658f
    :header-rows: 1
@@ -222,5 +227,6 @@ CPU
 One run of the model bench took 542 to 702 s in ``make sweeps`` (nine corners, eight running at
 once, one thread each), of which the six runs of the whole extracted front end take about nine
 tenths. The bridge runs take 3 to 12 s each, and the limiter, quiescent and model runs a few
-seconds together. CI runs the bench once at each of the four corners, and again at each corner
-for the limiter fault, about 80 CPU minutes in all (the simulation notes keep the budget).
+seconds together. CI runs the bench once at each of the four corners. The limiter fault on row
+model_supply runs only ``model_fit``, about 80 s a corner in CI (the simulation notes keep the
+budget).

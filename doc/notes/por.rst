@@ -190,8 +190,12 @@ and ``signoff sim signoff/frontend.toml por --corner C --samples 0 --schematic``
 machine. At 200 ns an earlier version of the reset (8 times IB in ``xmt``, no power-up
 capacitors) stopped with "timestep too small" at its release in 3 of 30 mismatch samples at
 ff_hot and 2 at sf_hot, and at 500 ns the planted fault stopped at tt. The present reset runs at
-200 ns with its nominal devices at ff_hot and sf_hot (8.5 s each), but we did not repeat the
-mismatch runs there, so the testbench keeps 100 ns.
+200 ns with its nominal devices at ff_hot and sf_hot (8.5 s each) on the schematic. On the
+extracted bias and reset, with KLU, the testbench's 124 runs at 200 ns stopped with "timestep too
+small" where the reset switches in 4 or 5 runs (the nominal ff_hot among them with ngspice's
+default trtol), and in 15 runs at 500 ns, so the testbench keeps 100 ns. It ends once the reset
+has asserted again on the falling ramp, which reads the same figures in 16 to 36% less simulated
+time (simulation notes).
 
 With the hysteresis switch on the wrong phase (tests/faults/por_hyst_phase_load.patch, applied
 to a copy), the reset oscillates between its two trip levels and the testbench reads -72.6 mV of
@@ -331,10 +335,12 @@ build/gds/por.gds``).
 The configuration ``signoff/reset.toml`` holds the drawn bias and reset together in one row,
 ``release_ramp``, from the testbench ``reset_release``. That testbench is the rising half of
 ``por``: the supply ramps to the corner's vdd in 1 ms through 1 kOhm onto 10 pF, the bias takes
-EN from VDD and feeds IB, and the reset drives a logic input. It runs with a 50 ns step limit in
-place of 5 ns. The row holds the release to 0.85 to 1.1 V.
+EN from VDD and feeds IB, and the reset drives a logic input. It ran with a 50 ns step limit in
+place of 5 ns for the table below, and now runs with ``por``'s 100 ns and ends once the reset
+has released: 0.9600819 V against 0.9600809 V at tt, in 17 s against 42 s (simulation notes).
+The row holds the release to 0.85 to 1.1 V.
 
-.. list-table:: ``signoff sim signoff/reset.toml reset_release --corner C``, nominal
+.. list-table:: ``signoff sim signoff/reset.toml reset_release --corner C``, nominal, 50 ns
    :header-rows: 1
 
    * - corner

@@ -6,66 +6,207 @@ per simulated microsecond. signoff runs one testbench a core, so CI's wall time 
 of the CPU time of every run over the number of cores, plus the longest single run and the drawn
 blocks' DRC and LVS.
 
-Cost per point
---------------
+What a run costs
+----------------
 
-We measured the CPU time of single-thread ngspice runs at tt on an idle machine in the first cut
-(plain ngspice with the corner's model libraries, the same netlists as the testbenches).
+The CPU time of a run is its Newton iterations times the cost of one iteration, and an iteration
+is mostly device evaluation (ngspice's load time) and the factorisation of the matrix. We measured
+both with ``rusage all`` at the end of copies of signoff's own decks, one thread a run, eight runs
+side by side on the 8 cores. Runs that share the machine take more CPU than a run alone, because
+they share its 8 MB of cache: the first 0.5 us of the carrier testbench on the schematic took
+36.6 s alone and 43.7 to 49.1 s as one of eight, so the times below compare with each other and
+not with CI's.
 
-.. list-table::
+Three things set the cost.
+
+* The number of points. With ``method=gear reltol=1e-4``, as before, ngspice's truncation error
+  control cut the step below the 21.8 ps limit and rejected about a fifth of its steps: the
+  carrier testbench at tt took 294,897 points for 4 us, where the limit alone gives 183,495.
+* The sparse solver. ngspice 45 uses Sparse 1.3 unless told otherwise. The extracted core's 576
+  coupling capacitors give a matrix of 864 equations whose factorisation took 324 of the 962 s
+  of that run, against 50 s on the schematic. KLU factorises the same matrix in 90 s and gives the
+  same numbers to the last digit printed.
+* The devices. Every PSP instance costs about the same on every iteration, whatever it carries,
+  and ngspice's bypass does not apply to OSDI devices (``nobypass`` changed nothing). The bias
+  and the reset hold 42 of the core's 66 merged MOS and 36 of its 48 rhigh segments. On the
+  schematic at tt, the first 0.5 us of the carrier testbench took 39.8 s with them, 34.9 s with
+  the reset's rhigh segments as ideal resistors, and 16.2 s without the bias and the reset at all,
+  with the same 22,944 points and 69,375 iterations each time. So the bias and the reset cost more
+  than half of every RF run by their device count alone, and a bias or reset redesign should count
+  its instances.
+
+Tolerances and solver
+---------------------
+
+.. list-table:: Carrier testbench at tt on the extracted core, 4 us, eight runs side by side
    :header-rows: 1
 
-   * - run
-     - simulated
-     - CPU
-     - per point
-   * - bridge and pin clamps only, 4.5 Vpp onset
-     - 3 us
-     - 51 s
-     - 0.37 ms
-   * - whole front end, 4.5 Vpp onset
-     - 2 us
-     - 142 s
-     - 1.5 ms
-   * - whole front end without bias and reset
-     - 2 us
-     - 58 s
-     - 0.63 ms
+   * - options (all method=gear)
+     - CPU (s)
+     - points (rejected)
+     - iterations
+     - factorisation (s)
+     - supply (V)
+     - efficiency (%)
+     - reset release supply (V)
+   * - reltol=1e-4, Sparse (as before)
+     - 962
+     - 294,897 (65,576)
+     - 976,226
+     - 324
+     - 1.30224
+     - 31.703
+     - 1.28158
+   * - reltol=1e-4 abstol=1e-10
+     - 964
+     - 295,007 (65,696)
+     - 935,123
+     - 320
+     - 1.30222
+     - 31.700
+     - 1.28149
+   * - reltol=1e-4, KLU
+     - 677
+     - 294,907 (65,584)
+     - 976,249
+     - 90
+     - 1.30224
+     - 31.703
+     - 1.28158
+   * - reltol=1e-4 trtol=20, KLU (chosen)
+     - 420
+     - 206,125 (13,921)
+     - 671,955
+     - 56
+     - 1.30252
+     - 31.737
+     - 1.28318
+   * - reltol=5e-4, KLU
+     - 392
+     - 193,408 (7,564)
+     - 616,109
+     - 53
+     - 1.30308
+     - 31.874
+     - 1.28241
+   * - reltol=1e-4 trtol=50, KLU
+     - 387
+     - 183,620 (6)
+     - 597,938
+     - 53
+     - 1.30349
+     - 31.970
+     - 1.28251
+   * - reltol=1e-3, KLU
+     - 389
+     - 183,495 (0)
+     - 582,846
+     - 52
+     - 1.30351
+     - 31.973
+     - 1.28275
 
-The bias and the reset more than double the cost. Their nodes carry tens of nanoamps and follow
-the carrier ripple on VDD, so they set the step.
+trtol=20 with KLU takes 44% of the CPU time of the old options and moves the supply by 0.3 mV,
+the efficiency by 0.03 points and the supply at the reset's release by 1.6 mV. Looser settings
+take 40% but move the efficiency by 0.17 to 0.27 points, close to the 0.3 points that we allow a
+tolerance to move a figure. abstol changes nothing. Every other testbench of the front end's
+configuration moved as little, at the same options (signoff sim, one corner, the old options and
+the new side by side):
 
-Extraction
-----------
-
-Magic extracts every finger of a device as a device of its own. The rail clamp's 2000 um clamp
-becomes 80 PSP instances and its gate driver 24, so the extracted rail clamp holds 121 MOS in place
-of 13. The extracted netlists are therefore merged before simulation (``make extract``, which runs
-``python3 -m frontend.merge``): fingers with the same model, length and nets become one device with
-the summed width, ng fingers and the summed junction areas and perimeters. signoff checks the
-merged netlist against the schematic before each run, as it does for any netlist of our own.
-
-.. list-table:: CPU of one run at tt, ``signoff sim ... --corner tt``, measured with ``time``
+.. list-table:: Old options (reltol=1e-4, Sparse) against the new (trtol=20, KLU), extracted
    :header-rows: 1
 
-   * - testbench
-     - schematic
-     - extracted as Magic writes it
-     - extracted and merged
-   * - clamp (the rail clamp alone, 6 us)
-     - 4.5 s
-     - 20.4 s
-     - 6.7 s
-   * - share (the whole front end, 1.5 us), with only the rail clamp extracted
-     - 138 s
-     - 392 s
-     - not run
+   * - testbench, corner
+     - figure
+     - old
+     - new
+     - CPU old, new (s)
+   * - carrier, ss_cold
+     - supply (V), efficiency (%), release supply (V), time to 1.1 V (us)
+     - 1.2358, 29.127, 1.2232, 1.1960
+     - 1.2362, 29.143, 1.2236, 1.1954
+     - 1517, 529
+   * - overdrive, tt
+     - highest supply, largest pair (V)
+     - 1.8603, 2.8845
+     - 1.8607, 2.8836
+     - 565, 323
+   * - overdrive, ss_cold
+     - highest supply, largest pair (V)
+     - 1.7974, 2.8784
+     - 1.7986, 2.8779
+     - 820, 281
+   * - settled, tt
+     - highest supply, largest pair (V)
+     - 2.1071, 2.9171
+     - 2.1067, 2.9174
+     - 403, 197
+   * - settled, ss_cold
+     - highest supply, largest pair (V)
+     - 2.0310, 2.9107
+     - 2.0308, 2.9108
+     - 472, 220
+   * - gap, tt, 4.5 and 6 Vpp
+     - clamp gate (V)
+     - 0.03650, 0.07195
+     - 0.03653, 0.07202
+     - 487, 296 (mean)
+   * - gap, ss_cold, 4.5 and 6 Vpp
+     - clamp gate (V)
+     - 0.03459, 0.07175
+     - 0.03466, 0.07175
+     - 520, 270 (mean)
+   * - por, tt
+     - release (V), hysteresis (mV)
+     - 0.96008, 117.228
+     - 0.96008, 117.230
+     - 30, 22
+   * - trip, tt
+     - release moved by half and by twice the bias current (mV)
+     - 3.457, 1.651
+     - 3.457, 1.655
+     - 162, 35
+   * - bias, tt
+     - start-up (us)
+     - 6.489
+     - 6.485
+     - 28, 21
+   * - loop, iq, tt
+     - phase margin (deg), DC loop gain (dB), quiescent current (uA)
+     - 180, -5.503, 1.128
+     - 180, -5.503, 1.128
+     -
+
+The configurations of the whole front end (signoff/frontend.toml and signoff/schematic.toml) carry
+the new options. The leaves' own configurations keep reltol=1e-4 with Sparse, because their runs
+are short.
+
+What did not help
+-----------------
+
+* A filtered supply for the bias and the reset. On the schematic at tt we fed both through 2 kOhm
+  and 5 pF (a 10 ns time constant, ideal parts in a study copy). The carrier testbench took
+  301,329 points and 1,002,879 iterations against 305,776 and 1,019,852 without the filter, and
+  the same 183,495 points with reltol=1e-3. Their nodes do not set the step. The cost is their
+  device count (above), which a filter does not change.
+* A larger step limit. With the old options it saved nothing, because the error control took
+  smaller steps anyway (571, 624 and 628 s at 21.8, 54.6 and 109 ps in an earlier measurement).
+  With looser tolerances it does save time, but gear's damping at the carrier then shows in the
+  efficiency: at reltol=1e-3 with KLU the carrier testbench read 31.973% at 21.8 ps, 31.385% at
+  32.7 ps and 30.507% at 43.6 ps. The trapezoidal rule holds the efficiency at 32.21, 32.27 and
+  32.37% over the same steps, about half a point above gear at any step, so it moves that figure
+  by more than we allow. In the gap testbench at trtol=20 (KLU, tt, 6 Vpp) step limits of 32.7,
+  43.6 and 109 ps moved the clamp gate by -0.5, -1.1 and -2.1 mV and the returned supply by
+  -1.3, -2.8 and -2.9 mV. That testbench now takes the default trtol instead (below).
+* A larger step in the reset testbench. One run at tt read the same release and hysteresis
+  within 0.1 mV at 500 ns and took 4 s instead of 22 s. Over its 124 runs, though, 15 stopped
+  with "timestep too small" where the reset switches at 500 ns, and 4 to 5 at 200 ns whatever
+  trtol. It keeps 100 ns.
 
 Changes for CI time
 -------------------
 
-Each change below keeps its rows, corners and sample counts. The figures are from ``signoff sim
-signoff/frontend.toml BENCH --corner C`` on the schematic.
+Each change keeps its rows, corners, sample counts and faults.
 
 * The stand-in runs are gone. The carrier rows now carry their reason, so signoff runs carrier,
   overdrive and loop once a corner, where CI used to run them twice.
@@ -78,6 +219,34 @@ signoff/frontend.toml BENCH --corner C`` on the schematic.
   below for the settled level.
 * The substrate share has its own testbench, share, which starts from 1.3 V and runs 1.5 us
   (138 s at tt) on the schematic. The carrier testbench no longer saves device currents.
+* KLU and trtol=20 in the configurations of the whole front end (above).
+* The carrier testbench runs 3 us (was 4 us). The reset releases by 1.87 us at every corner, and
+  between 3 and 4 us the supply rose 0.6 mV and the efficiency 0.13 points at tt and at ss_cold
+  (new options), so the shorter run reads both slightly low.
+* The reset and trip testbenches stop once every crossing that they measure has passed (ngspice's
+  ``stop when``): the reset testbench once POR_N is low again on the falling ramp, the trip
+  testbench once all three resets have released. The figures are the same to the last digit, and
+  the runs are 16 to 36% (reset) and 14 to 61% (trip) shorter in simulated time. The reset's own
+  configuration does the same, and its testbench now steps 100 ns like the front end's (was
+  50 ns): 0.9600819 V against 0.9600809 V at tt, 17 s against 42 s.
+* The gap testbench keeps ngspice's default trtol (7) and a 0.5 ns step limit, since the carrier
+  is off for 2 of its 2.7 us. It took 46,423 to 55,191 points against 126,320 to 129,455 at
+  21.8 ps, and 165 to 184 s against 270 to 296 s a run. Against the old options the clamp gate
+  moved by -0.40 and -0.98 mV at tt (4.5 and 6 Vpp) and -0.22 and -0.68 mV at ss_cold, and the
+  supply after the return by -1.4, -0.5, -0.6 and -0.9 mV.
+* The largest terminal pair is read at the peak between samples (frontend/stress.py): a parabola
+  through the pair's voltage at each local maximum and its two neighbours. At 21.8 ps a 2.9 V
+  peak at 915 MHz can fall up to 5.7 mV between two samples, so the highest sample moved with
+  the step pattern. In the first CI run with the new options the highest sample at ff_hot read
+  2.8855 V against 2.889 V before, and the peak between samples 2.8885 V. Over the overdrive and
+  settled runs at the four corners of that run the peak between samples lies 0.03 to 3.0 mV above
+  the highest sample.
+* The model's fit has a testbench of its own, model_fit, for the row model_supply and its planted
+  fault, so that fault no longer runs the six comparisons with the whole front end. The model
+  testbench fits again before it compares. It runs its six bridge runs side by side, and its six
+  comparisons, one thread each and no more than the cores.
+* CI runs the configurations of the leaves, the core and the schematic one after another on two
+  cores beside the front end's, and prints their output after it.
 
 Settled supply at 6 Vpp
 -----------------------
@@ -122,118 +291,136 @@ The 1.5 us reading at sf_hot is within 1 mV of the 4 us run, whose drift at the 
 0.03 mV/us. The 6 Vpp onset run with the logic load drifted 7.8 mV/us at 2 us at sf_hot
 (1.927 V), so its reading is within a few mV of its level too.
 
+Extraction
+----------
+
+Magic extracts every finger of a device as a device of its own. The rail clamp's 2000 um clamp
+becomes 80 PSP instances and its gate driver 24, so the extracted rail clamp holds 121 MOS in place
+of 13. The extracted netlists are therefore merged before simulation (``make extract``, which runs
+``python3 -m frontend.merge``): fingers with the same model, length and nets become one device with
+the summed width, ng fingers and the summed junction areas and perimeters. signoff checks the
+merged netlist against the schematic before each run, as it does for any netlist of our own.
+
+.. list-table:: CPU of one run at tt, ``signoff sim ... --corner tt``, measured with ``time``
+   :header-rows: 1
+
+   * - testbench
+     - schematic
+     - extracted as Magic writes it
+     - extracted and merged
+   * - clamp (the rail clamp alone, 6 us)
+     - 4.5 s
+     - 20.4 s
+     - 6.7 s
+   * - share (the whole front end, 1.5 us), with only the rail clamp extracted
+     - 138 s
+     - 392 s
+     - not run
+
 Budget of CI
 ------------
 
-The table gives every run of CI on a clean clone of the final state of this layout work (`.ci/run`
-with an empty HOME on 8 cores, exit 0). The time of a run is the time from signoff writing its deck
-to ngspice's last line of log, read from the file times of each run folder. signoff keeps 8 runs
-going on 8 cores, one thread each, so this is close to each run's CPU time: the runs add up to
-412 minutes, and the shell's ``time`` gave 414 minutes of user CPU for the whole of CI.
+The table gives every run of CI on a clean clone of commit 97b7fd2 (``.ci/run`` with an empty
+HOME on 8 cores, exit 0, every configuration SIGNOFF PASS), from ``python3 -m frontend.budget
+build/signoff/*``. A run's minutes are the time from signoff writing its command line to the last
+line of its log, read from the file times of its folder. They are wall times: signoff keeps 8 runs
+going, the other configurations run beside the front end's on two cores, and the model testbench
+runs six simulations side by side at each corner, so at times more than 20 runs shared the 8
+cores. The runs add up to 575 minutes against 410 minutes of user CPU, and the column ranks the
+testbenches rather than measuring their CPU exactly.
 
-.. list-table:: Runs of CI and their time
+.. list-table:: Runs of CI on commit 97b7fd2
    :header-rows: 1
 
    * - configuration, testbench
      - netlist
      - runs
      - s a run, mean (largest)
-     - CPU (min)
-   * - frontend, carrier (4 us onset at 4.5 Vpp)
-     - extracted core
-     - 4
-     - 800 (1068, ss_cold)
-     - 53.3
+     - run minutes
    * - frontend, overdrive (2 us onset at 6 Vpp)
      - extracted core
      - 24: 4 corners, 20 samples at ff_hot
-     - 362 (592, ss_cold)
-     - 144.7
+     - 420 (573)
+     - 167.9
+   * - frontend, model (fit, then six comparisons side by side)
+     - extracted cells and core
+     - 4
+     - 2027 (2067), the sum of its simulations
+     - 135.1
    * - frontend, settled (1.5 us at 6 Vpp from 2.0 V)
      - extracted core
      - 24: 4 corners, 20 samples at sf_hot
-     - 227 (263)
-     - 90.7
-   * - frontend, gap (2.7 us)
+     - 205 (308)
+     - 81.8
+   * - frontend, por (1 ms ramps, ends after the reset asserts)
+     - extracted bias and reset
+     - 124: 4 corners, 30 samples at each
+     - 19 (30)
+     - 39.8
+   * - frontend, carrier (3 us onset at 4.5 Vpp)
+     - extracted core
+     - 4
+     - 529 (546, ss_cold)
+     - 35.3
+   * - frontend, gap (2.7 us, trtol 7)
      - extracted core
      - 8: 4 corners, 4.5 and 6 Vpp
-     - 266 (289)
-     - 35.4
-   * - frontend, weak
+     - 198 (232)
+     - 26.4
+   * - frontend, weak (3 us at 3.5 Vpp)
      - extracted core
      - 1
-     - 388
-     - 6.5
-   * - frontend, por (1 ms ramps)
-     - extracted bias and reset
-     - 124: 4 corners, 30 samples at each corner
-     - 18.5 (26)
-     - 38.3
-   * - frontend, trip
-     - extracted bias and reset
-     - 4
-     - 157 (273)
-     - 10.5
-   * - frontend, bias, loop, iq
+     - 524
+     - 8.7
+   * - frontend, model_fit, bias, trip, iq, loop
      - extracted cells
-     - 9
-     - 16 at most
-     - 1.1
-   * - frontend, fault limiter_divider_swap (row job_tt)
-     - extracted core, rebuilt
-     - 1
-     - 637
-     - 10.6
-   * - frontend, faults por_hyst_phase_load and bias_startup_gate
-     - extracted bias and reset, rebuilt
-     - 8
-     - 20
-     - 2.6
+     - 17
+     - 128 at most
+     - 17.9
+   * - frontend, the four faults (builds and reruns)
+     - rebuilt and extracted again
+     - 13 runs and 4 builds
+     - 373 (carrier at tt, limiter fault)
+     - 23.3
    * - schematic, share (1.5 us at 4.5 Vpp)
      - schematic
      - 4
-     - 155 (165)
-     - 10.3
-   * - reset, with its two faults
-     - extracted bias and reset
-     - 9
-     - 28 (34)
-     - 4.2
-   * - bridge, railclamp, core, limiter, pinclamp
+     - 264 (286)
+     - 17.6
+   * - bridge, core, limiter, pinclamp, railclamp, reset, with their faults
      - extracted cells
-     - 21
-     - 46 at most
-     - 4.0
+     - 34
+     - 121 at most
+     - 21.1
 
-CI's own time was 68 min 17 s (real) and 414 min of user CPU, of which ``signoff run
-signoff/frontend.toml`` took 51 min for its rows and 11 min for its faults, and the layout, the
-extraction, the merge, the rules and the leaf configurations about 6 min. A second clean-clone run, after
-only notes and a layout script change that leaves the GDS identical, took 69 min 38 s and 422
-min of user CPU and printed the same figures. This is 2.3 times the
-30 minutes that CI aims at, and the item ci_time in signoff/pending keeps it open.
+CI's own line read 57 min 15 s and 410 min of user CPU, the same as ``/usr/bin/time``. signoff
+ran the front end's rows in 50 min and its faults in 7 min, and the other configurations had
+ended long before, beside it. The first clean-clone run of this version, on commit a4d81c1 (no
+peak between samples, gap at 21.8 ps), took 55 min 58 s and 398 min of user CPU by
+``/usr/bin/time``. Its own line read 0 min of user CPU, because ``times`` ran in a pipe and saw
+no children; .ci/run now writes it to a file first. The review of
+the previous version measured 71 to 81 min and 423 to 473 min of user CPU, on other runs of the
+same kind of machine.
 
-The four RF testbenches on the extracted core take 324 of the 412 minutes; alone they need 41
-minutes on 8 cores. The 40 mismatch samples of the limiter rows (overdrive at ff_hot, settled at
-sf_hot) take about 190 minutes of that. The extraction doubles the cost of the whole front end: the
-carrier run at tt took 716 s on the extracted core against 406 s on the schematic, and 1068 s
-against 442 s at ss_cold (see the bridge notes).
+That is still nearly twice the 30 minutes and 200 CPU minutes that CI aims at, and it is the best
+of the two attempts recorded here, so ci_time stays in signoff/pending. Three things account for
+the gap between the side-by-side measurements above, which cut the RF runs to 40 to 60% of their
+CPU, and CI's total:
 
-The model bench came after this table. It runs six bridge runs of 375 ns (3 to 12 s each), the
-limiter and quiescent sweeps and the model (seconds), and six runs of the whole extracted front
-end from the model's supply, 0.4 us each and 0.8 us below 3.5 Vpp, which take about nine tenths
-of its time. One run of the bench took 542 to 702 s in ``make sweeps`` (nine corners, eight at
-once), about 9.5 CPU minutes a corner. CI runs it at the four corners and again at each corner for
-the limiter fault on row model_supply. In CI on a clean clone of commit 8500c5d (empty HOME, 8
-cores) the four model runs took 556 to 647 s each and the fault's model runs 641 to 717 s each,
-and CI took 84 min 58 s with 485 min of user CPU. signoff ran the spec rows of
-signoff/frontend.toml in 56 min and its faults in 23 min, and the fault's model runs went one
-corner after another, so they alone hold the last 30 minutes or so of CI once its fault runs at
-every corner (in that run it stopped at sf_hot, see the model notes). On a clean clone of commit
-a94c52f, with that fault at all four corners, CI took 80 min 57 s with 473 min of user CPU: 53 min
-for the spec rows of signoff/frontend.toml and 22 min for its faults, every configuration SIGNOFF
-PASS. That is 2.7 times the 30 minutes CI aims at. The run on 8500c5d ended in SIGNOFF FAIL for signoff/frontend.toml on two faults: the
-model fault at sf_hot, and bias_startup_gate, whose build failed because the PDK's PCell library
-writes its preprocessed modules under fixed names in the temporary folder, and two fault builds
-ran side by side. ``make layout`` now gives KLayout a temporary folder of its own. Ways that keep the figures: a step limit larger than 1/50 of the carrier period where a run
-shows the figures move less than their margin allows, and a bias and a reset whose nodes do not
-follow the carrier ripple. Neither has been tried yet.
+* A run in CI takes more CPU than the same run alone. The carrier testbench at tt, 3 us on the
+  extracted core, took 518 s in CI and 312 s of CPU alone on the idle machine (the deck of that CI
+  run, the same figures), and 4 us of it took 420 s in a batch of eight. In CI more than eight
+  runs shared the cores and the cache at times: the model testbench's comparisons side by side at
+  four corners and the other configurations beside the front end's. Fewer runs at once may cost
+  less CPU for the same wall time, which we have not tried.
+* More than half of every iteration of an RF run goes to the 42 MOS of the bias and the reset
+  (above). No tolerance or bench change reaches that. A bias and reset built from fewer
+  transistors cut every RF run at once, and is the first thing to weigh when the reset is
+  redesigned.
+* The 40 mismatch runs at 6 Vpp (overdrive at ff_hot and settled at sf_hot) are two thirds of the
+  RF runs, and each simulates the whole core for 1.5 to 2 us.
+
+Reserve for the work that follows. The pins, the reset, the backscatter switch and the limiter
+near the reader add about 120 CPU minutes of benches at this cost. At 410 plus 120 CPU minutes, CI
+would take about 70 minutes on 8 cores and well over the 120 minutes of a landing on 4 cores, so
+that work must first pay for its benches, and a reset with fewer transistors is where the CPU is.

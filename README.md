@@ -34,48 +34,48 @@ rather than two.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME (exit 0,
-68 min on 8 cores). Unless its line says otherwise, a figure is from the extracted layout: Magic's
-extraction of the drawn cells (capacitance only, parallel fingers merged), with 0.185 Ohm of pin
-route in series with each pin on the antenna fixture. The whole-front-end rows ran on the
-extracted core, and the reset rows on the extracted bias and reset, in `signoff run
-signoff/frontend.toml`. The specification holds the reset on the schematic; its rows ran here on
-the extracted cells instead. That run came before the Verilog-A model; the model's figures follow
-the tables. doc/datasheet.rst has the results over every row with least, typical and most.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 97b7fd2 with an
+empty HOME (exit 0, 57 min 15 s on 8 cores, 410 min of user CPU). Unless its line says otherwise,
+a figure is from the extracted layout: Magic's extraction of the drawn cells (capacitance only,
+parallel fingers merged), with 0.185 Ohm of pin route in series with each pin on the antenna
+fixture. The whole-front-end rows ran on the extracted core, and the reset rows on the extracted
+bias and reset, in `signoff run signoff/frontend.toml`. The specification holds the reset on the
+schematic; its rows ran here on the extracted cells instead. doc/datasheet.rst has the results
+over every row with least, typical and most.
 
 | figure | limit | tt | ss_cold | ff_hot | sf_hot | testbench |
 |---|---|---|---|---|---|---|
-| supply at 4.5 Vpp, reset released (V) | at least 1.2 | 1.302 | 1.236 | 1.370 | 1.355 | carrier |
-| efficiency at 4.5 Vpp (%) | at least 25 | 31.7 | 29.1 | 33.8 | 36.0 | carrier |
+| supply at 4.5 Vpp, reset released (V) | at least 1.2 | 1.302 | 1.236 | 1.369 | 1.354 | carrier |
+| efficiency at 4.5 Vpp (%) | at least 25 | 31.6 | 29.0 | 33.7 | 35.8 | carrier |
 | time to 1.1 V after onset (us) | at most 2 | 1.15 | 1.20 | 1.10 | 1.12 | carrier |
 | reset release after onset (us) | | 1.55 | 1.87 | 1.44 | 1.49 | carrier |
-| supply at the reset's release in onset (V), own row | at least 0.85 | 1.282 | 1.223 | 1.336 | 1.329 | carrier |
+| supply at the reset's release in onset (V), own row | at least 0.85 | 1.283 | 1.224 | 1.337 | 1.331 | carrier |
 | rail clamp gate peak from onset (V) | at most 0.3 | 0.0025 | 0.0029 | 0.0021 | 0.0025 | carrier |
-| rail clamp gate after a 2 us gap, 4.5 Vpp (V), own row | at most 0.3 | 0.036 | 0.035 | 0.039 | 0.037 | gap |
-| the same at 6 Vpp (V), own row | at most 0.3 | 0.072 | 0.072 | 0.073 | 0.071 | gap |
-| highest supply at 6 Vpp, onset (V) | at most 2.5 | 1.860 | 1.797 | 1.925 | 1.909 | overdrive |
-| largest terminal pair at 6 Vpp, onset (V) | at most 3.3 | 2.885 | 2.878 | 2.889 | 2.896 | overdrive |
-| settled supply at 6 Vpp, no logic load, EN low (V), own row | at most 2.5 | 2.107 | 2.031 | 2.141 | 2.172 | settled |
-| the same, largest terminal pair (V), own row | at most 3.3 | 2.917 | 2.911 | 2.917 | 2.938 | settled |
+| rail clamp gate after a 2 us gap, 4.5 Vpp (V), own row | at most 0.3 | 0.036 | 0.034 | 0.039 | 0.036 | gap |
+| the same at 6 Vpp (V), own row | at most 0.3 | 0.071 | 0.071 | 0.072 | 0.069 | gap |
+| highest supply at 6 Vpp, onset (V) | at most 2.5 | 1.861 | 1.799 | 1.925 | 1.909 | overdrive |
+| largest terminal pair at 6 Vpp, onset (V) | at most 3.3 | 2.885 | 2.878 | 2.888 | 2.896 | overdrive |
+| settled supply at 6 Vpp, no logic load, EN low (V), own row | at most 2.5 | 2.107 | 2.031 | 2.141 | 2.171 | settled |
+| the same, largest terminal pair (V), own row | at most 3.3 | 2.918 | 2.911 | 2.917 | 2.937 | settled |
 | reset release on a 1 ms ramp (V) | 0.85 to 1.1 | 0.960 | 1.028 | 0.971 | 0.980 | por |
 | reset hysteresis (mV) | at least 50 | 117 | 154 | 155 | 137 | por |
 | release moved by half the bias current (mV), own row | at most 30 | 3.5 | 2.3 | 25.9 | 14.2 | trip |
 | release moved by twice the bias current (mV), own row | at most 30 | 1.7 | 1.1 | 13.3 | 6.6 | trip |
-| bias start-up, worst of a 1 us and a 1 ms ramp (us) | at most 10 | 6.49 | 9.14 | 5.05 | 5.47 | bias |
+| bias start-up, worst of a 1 us and a 1 ms ramp (us) | at most 10 | 6.48 | 9.26 | 5.12 | 5.41 | bias |
 | limiter loop phase margin (deg) | at least 45 | 180 | 180 | 180 | 180 | loop |
-| quiescent current at 1.5 V (uA) | at most 3 | 1.13 | | | | iq |
-| substrate share of the rectified current at 4.5 Vpp (%), schematic, own row | at most 10 | 0.0004 | 0.00007 | 0.0010 | 0.0020 | share (signoff/schematic.toml) |
-| supply at 3.5 Vpp (V), stretch | at least 1.0 | 0.930 | | | | weak |
-| efficiency at 4.5 Vpp (%), stretch | at least 35 | 31.7 | | | | carrier |
+| quiescent current at 1.5 V (uA) | at most 3 | 1.13 |  |  |  | iq |
+| substrate share of the rectified current at 4.5 Vpp (%), schematic, own row | at most 10 | 0.0004 | 0.00007 | 0.0010 | 0.0019 | share (signoff/schematic.toml) |
+| supply at 3.5 Vpp (V), stretch | at least 1.0 | 0.931 |  |  |  | weak |
+| efficiency at 4.5 Vpp (%), stretch | at least 35 | 31.6 |  |  |  | carrier |
 
 Over the mismatch runs (extracted, same CI run):
 
 | figure | limit | samples | least | greatest | testbench |
 |---|---|---|---|---|---|
 | highest supply at 6 Vpp, onset (V) | at most 2.5 | 20 at ff_hot | 1.924 | 1.926 | overdrive |
-| largest terminal pair at 6 Vpp, onset (V) | at most 3.3 | 20 at ff_hot | 2.887 | 2.890 | overdrive |
-| settled supply at 6 Vpp, no logic load (V), own row | at most 2.5 | 20 at sf_hot | 2.172 | 2.174 | settled |
-| the same, largest terminal pair (V), own row | at most 3.3 | 20 at sf_hot | 2.936 | 2.945 | settled |
+| largest terminal pair at 6 Vpp, onset (V) | at most 3.3 | 20 at ff_hot | 2.888 | 2.889 | overdrive |
+| settled supply at 6 Vpp, no logic load (V), own row | at most 2.5 | 20 at sf_hot | 2.171 | 2.173 | settled |
+| the same, largest terminal pair (V), own row | at most 3.3 | 20 at sf_hot | 2.935 | 2.944 | settled |
 | reset release (V) | 0.85 to 1.1 | 30 at tt | 0.955 | 0.965 | por |
 | reset hysteresis (mV) | at least 50 | 30 at tt | 115 | 121 | por |
 | reset release (V), own row | 0.85 to 1.1 | 30 at each of ss_cold, ff_hot, sf_hot | 0.959 | 1.034 | por |
@@ -85,31 +85,31 @@ The limiter's loop gain stays below 0 dB at its 0.2 mA bias point, so its margin
 degrees, and at 6 Vpp the supply is held under 2.5 V by the bridge's own drop rather than by the
 limiter (see the limiter notes). Each drawn leaf also passed DRC, LVS and a short row of its own in
 the same CI run, at tt, ss_cold and ff_hot: the bridge alone gives 1.243 to 1.380 V into 45 kOhm
-at 4.5 Vpp, the extracted capacitances of RF1 and RF2 differ by 0.31% at most (limit 2%), and the
+at 4.5 Vpp, the extracted capacitances of RF1 and RF2 differ by 0.32% at most (limit 2%), and the
 figures of the pin clamps, the rail clamp, the limiter and the reset are in their configurations'
-tables under build/signoff. The four planted faults were caught.
+tables under build/signoff. Every planted fault was caught: the four entries of the front end's
+configuration and the four of the bridge's, the limiter's and the reset's.
 
 The Verilog-A envelope model (model/frontend.va, see the model notes) is fitted at each corner
 from block runs on the extracted cells and compared with the whole extracted front end at 3,
-3.25, 4.5, 5.25, 5.75 and 6 Vpp, off its fit amplitudes. In `make sweeps` at commit bd5658f the
-largest difference was 11.8 mV at tt, 18.3 mV at ss_cold, 12.8 mV at ff_hot and 11.2 mV at
-sf_hot (limit 60 mV), and 20.0 mV at most at the other temperature ends. The model's own supply
-at 4.5 Vpp into 45 kOhm was 1.309, 1.247, 1.375 and 1.361 V at those corners (our own row, at
-least 1.2 V), the same as in CI on a clean clone of commit 8500c5d. With the limiter's divider
-swapped, the fault planted on that row, the model's supply at 4.5 Vpp fell to 1.008 V at tt and
-1.060 V at ss_cold in that CI run. CI on a clean clone of commit a94c52f took 80 min 57 s on 8
-cores, with every configuration SIGNOFF PASS and the model fault caught at all four corners (see
-the simulation notes). What is still open is listed with its reason in
-signoff/pending, which CI prints.
+3.25, 4.5, 5.25, 5.75 and 6 Vpp, off its fit amplitudes. In the same CI run the largest
+difference was 10.5 mV at tt, 18.6 mV at ss_cold, 12.1 mV at ff_hot and 11.1 mV at sf_hot (limit
+60 mV), and the model's own supply at 4.5 Vpp into 45 kOhm was 1.309, 1.247, 1.375 and 1.361 V
+(our own row, at least 1.2 V). With the limiter's divider swapped, the fault planted on that row,
+the model's supply at 4.5 Vpp fell to 1.008, 1.060, 0.954 and 1.033 V. In `make sweeps` at commit
+bd5658f the largest difference was 20.0 mV at most at the other temperature ends.
+
+CI takes about 57 minutes on 8 cores against the 30 it aims at; the simulation notes hold its
+budget. What is still open is listed with its reason in signoff/pending, which CI prints.
 
 ## Getting started
 
 The PDK is expected under `$PDK_ROOT` (ihp-sg13g2), with ngspice 45, OpenVAF and `signoff` on the path.
 
 ```
-make extract     # every cell drawn into build/gds, extracted, parallel fingers merged
-make carrier     # the main job: carrier onset at 4.5 Vpp at the typical corner
+make carrier     # the main job: carrier onset at 4.5 Vpp at the typical corner, extracted core
 make test        # the tests of the measurements and the model fit (pytest)
+make extract     # every cell drawn into build/gds, extracted, parallel fingers merged
 make model       # the Verilog-A model compiled by OpenVAF into build/model
 make sweeps      # the model fitted and compared at nine corners, swept from 1.5 to 6 Vpp
 make holdup      # the fitted models through a carrier gap and reader pulses
@@ -117,7 +117,11 @@ make losses      # where the port power goes at 4.5 Vpp, schematic, tt and ss_co
 make plots       # the datasheet's plots from build results
 ```
 
-`make sim BENCH=por CORNER=ss_cold` runs any other bench at one corner, and `bash .ci/run` runs
+`make carrier` draws and extracts every cell first (`make extract`, under a minute), then runs
+the carrier testbench once on the extracted core. On a fresh clone with an empty HOME it took
+374 s on an idle 8-core machine, and `make test` then took 4 s (commit a4d81c1). The figures and
+the row verdicts are printed, and the run folder is build/signoff/frontend.sim.carrier. `make sim
+BENCH=por CORNER=ss_cold` runs any other bench at one corner the same way, and `bash .ci/run` runs
 what CI runs.
 
 ## Sign-off
