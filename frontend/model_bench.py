@@ -98,9 +98,11 @@ def grid(low, high, step):
 
 
 def side_by_side(task, items):
-    """task on each item, one ngspice run a core at most, results in the items' order. Every run
-    finishes before the first error is raised."""
-    workers = max(1, min(len(items), len(os.sched_getaffinity(0))))
+    """task on each item, results in the items' order. Every run finishes before the first error
+    is raised. signoff runs this bench at four corners at once beside its other runs, so each
+    takes a quarter of the cores, one ngspice thread a core: more runs than cores share the
+    cache and cost more CPU each."""
+    workers = max(1, min(len(items), len(os.sched_getaffinity(0)) // 4))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(task, item) for item in items]
     return [future.result() for future in futures]
