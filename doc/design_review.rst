@@ -310,12 +310,13 @@ open and listed here with what they need.
      - blocks every new mode from landing
      - KLU and trtol=20 for the whole front end, a 3 us carrier testbench, a gap testbench whose
        step follows its truncation error, reset and trip testbenches that stop after their last
-       crossing, a fit-only model testbench for the model's fault, the model's runs side by side,
-       and the other configurations beside the front end's in CI. Every row, corner, sample count
-       and fault kept. What was tried and did not help is in the simulation notes. CI still takes
-       about twice its aim, and more than half of each RF iteration is the bias and the reset.
-     - CI's own time and the budget table in the simulation notes (clean-clone CI of 97b7fd2:
-       57 min 15 s, 410 min of user CPU); ci_time stays in signoff/pending
+       crossing, a fit-only model testbench for the model's fault, the model's runs side by side
+       on a quarter of the cores, and the other configurations beside the front end's in CI on
+       one core. Every row, corner, sample count and fault kept. What was tried and did not help
+       is in the simulation notes. CI still takes well over its aim, and more than half of each
+       RF iteration is the bias and the reset.
+     - CI's own time and the budget table in the simulation notes (clean-clone CI of b6124b2:
+       50 min 18 s, 361 min of user CPU); ci_time stays in signoff/pending
    * - Q8
      - The datasheet and README said that the schematic carries estimated wire loads, that EN low
        holds POR_N low, and named a 68-minute run beside an 81-minute one.

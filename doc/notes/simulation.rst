@@ -243,10 +243,13 @@ Each change keeps its rows, corners, sample counts and faults.
   the highest sample.
 * The model's fit has a testbench of its own, model_fit, for the row model_supply and its planted
   fault, so that fault no longer runs the six comparisons with the whole front end. The model
-  testbench fits again before it compares. It runs its six bridge runs side by side, and its six
-  comparisons, one thread each and no more than the cores.
-* CI runs the configurations of the leaves, the core and the schematic one after another on two
-  cores beside the front end's, and prints their output after it.
+  testbench fits again before it compares. It runs its six bridge runs and then its six
+  comparisons side by side, one thread each, on a quarter of the cores (two at a time on 8),
+  because signoff runs it at four corners at once beside its other runs.
+* CI runs the configurations of the leaves, the core and the schematic one after another on one
+  core beside the front end's, and prints their output after it. With six comparisons at a time
+  and these on two cores, CI took 57 min 15 s and 410 min of user CPU; with two and one, 50 min
+  18 s and 361 min (budget below).
 
 Settled supply at 6 Vpp
 -----------------------
@@ -320,16 +323,16 @@ merged netlist against the schematic before each run, as it does for any netlist
 Budget of CI
 ------------
 
-The table gives every run of CI on a clean clone of commit 97b7fd2 (``.ci/run`` with an empty
+The table gives every run of CI on a clean clone of commit b6124b2 (``.ci/run`` with an empty
 HOME on 8 cores, exit 0, every configuration SIGNOFF PASS), from ``python3 -m frontend.budget
 build/signoff/*``. A run's minutes are the time from signoff writing its command line to the last
 line of its log, read from the file times of its folder. They are wall times: signoff keeps 8 runs
-going, the other configurations run beside the front end's on two cores, and the model testbench
-runs six simulations side by side at each corner, so at times more than 20 runs shared the 8
-cores. The runs add up to 575 minutes against 410 minutes of user CPU, and the column ranks the
-testbenches rather than measuring their CPU exactly.
+going, the other configurations run beside the front end's on one core, and the model testbench
+runs two simulations side by side at each corner, so at times more runs than cores shared the
+machine. The runs add up to 449 minutes against 361 minutes of user CPU, and the column ranks
+the testbenches rather than measuring their CPU exactly.
 
-.. list-table:: Runs of CI on commit 97b7fd2
+.. list-table:: Runs of CI on commit b6124b2
    :header-rows: 1
 
    * - configuration, testbench
@@ -340,87 +343,106 @@ testbenches rather than measuring their CPU exactly.
    * - frontend, overdrive (2 us onset at 6 Vpp)
      - extracted core
      - 24: 4 corners, 20 samples at ff_hot
-     - 420 (573)
-     - 167.9
-   * - frontend, model (fit, then six comparisons side by side)
-     - extracted cells and core
-     - 4
-     - 2027 (2067), the sum of its simulations
-     - 135.1
+     - 302 (328)
+     - 120.9
    * - frontend, settled (1.5 us at 6 Vpp from 2.0 V)
      - extracted core
      - 24: 4 corners, 20 samples at sf_hot
-     - 205 (308)
-     - 81.8
+     - 231 (360)
+     - 92.2
+   * - frontend, model (fit, then six comparisons two at a time)
+     - extracted cells and core
+     - 4
+     - 867 (909), the sum of its simulations
+     - 57.8
    * - frontend, por (1 ms ramps, ends after the reset asserts)
      - extracted bias and reset
      - 124: 4 corners, 30 samples at each
-     - 19 (30)
-     - 39.8
+     - 18 (25)
+     - 36.6
    * - frontend, carrier (3 us onset at 4.5 Vpp)
      - extracted core
      - 4
-     - 529 (546, ss_cold)
-     - 35.3
+     - 429 (452, ff_hot)
+     - 28.6
    * - frontend, gap (2.7 us, trtol 7)
      - extracted core
      - 8: 4 corners, 4.5 and 6 Vpp
-     - 198 (232)
-     - 26.4
+     - 187 (200)
+     - 24.9
    * - frontend, weak (3 us at 3.5 Vpp)
      - extracted core
      - 1
-     - 524
-     - 8.7
+     - 589
+     - 9.8
    * - frontend, model_fit, bias, trip, iq, loop
      - extracted cells
      - 17
-     - 128 at most
-     - 17.9
+     - 52 at most
+     - 7.7
    * - frontend, the four faults (builds and reruns)
      - rebuilt and extracted again
      - 13 runs and 4 builds
-     - 373 (carrier at tt, limiter fault)
-     - 23.3
+     - 325 (carrier at tt, limiter fault)
+     - 19.1
    * - schematic, share (1.5 us at 4.5 Vpp)
      - schematic
      - 4
-     - 264 (286)
-     - 17.6
+     - 412 (551)
+     - 27.5
    * - bridge, core, limiter, pinclamp, railclamp, reset, with their faults
      - extracted cells
      - 34
-     - 121 at most
-     - 21.1
+     - 163 at most
+     - 23.7
 
-CI's own line read 57 min 15 s and 410 min of user CPU, the same as ``/usr/bin/time``. signoff
-ran the front end's rows in 50 min and its faults in 7 min, and the other configurations had
-ended long before, beside it. The first clean-clone run of this version, on commit a4d81c1 (no
-peak between samples, gap at 21.8 ps), took 55 min 58 s and 398 min of user CPU by
-``/usr/bin/time``. Its own line read 0 min of user CPU, because ``times`` ran in a pipe and saw
-no children; .ci/run now writes it to a file first. The review of
-the previous version measured 71 to 81 min and 423 to 473 min of user CPU, on other runs of the
-same kind of machine.
+CI's own line read 50 min 18 s and 361 min of user CPU, the same as ``/usr/bin/time``. signoff
+ran the front end's rows in 44 min and its faults in 6 min, and the other configurations ended
+before, beside it. Three clean-clone runs of this version are recorded:
 
-That is still nearly twice the 30 minutes and 200 CPU minutes that CI aims at, and it is the best
-of the two attempts recorded here, so ci_time stays in signoff/pending. Three things account for
-the gap between the side-by-side measurements above, which cut the RF runs to 40 to 60% of their
-CPU, and CI's total:
+.. list-table:: Clean-clone CI runs, 8 cores, empty HOME, every configuration SIGNOFF PASS
+   :header-rows: 1
+
+   * - commit
+     - what it adds
+     - wall time
+     - user CPU (min)
+   * - a4d81c1
+     - KLU and trtol=20, 3 us carrier, stops in por and trip, model_fit, configurations side by side
+     - 55 min 58 s
+     - 398
+   * - 97b7fd2
+     - the gap testbench at trtol 7, the terminal pair at the peak between samples
+     - 57 min 15 s
+     - 410
+   * - b6124b2
+     - the model's comparisons two at a time, the other configurations on one core
+     - 50 min 18 s
+     - 361
+
+The first run's own line read 0 min of user CPU, because ``times`` ran in a pipe and saw no
+children; .ci/run now writes it to a file first, and the figure above is from ``/usr/bin/time``.
+Every figure of the three runs is the same to the digit where the testbench did not change. The
+review of the previous version measured 71 to 81 min and 423 to 473 min of user CPU, on other
+runs of the same kind of machine.
+
+That is still well over the 30 minutes and 200 CPU minutes that CI aims at, and ci_time stays in
+signoff/pending with the best of the three figures. Three things account for the gap between the
+side-by-side measurements above, which cut the RF runs to 40 to 60% of their CPU, and CI's total:
 
 * A run in CI takes more CPU than the same run alone. The carrier testbench at tt, 3 us on the
-  extracted core, took 518 s in CI and 312 s of CPU alone on the idle machine (the deck of that CI
-  run, the same figures), and 4 us of it took 420 s in a batch of eight. In CI more than eight
-  runs shared the cores and the cache at times: the model testbench's comparisons side by side at
-  four corners and the other configurations beside the front end's. Fewer runs at once may cost
-  less CPU for the same wall time, which we have not tried.
+  extracted core, took 312 s of CPU alone on the idle machine, 518 s in CI on 97b7fd2 and 425 s
+  on b6124b2, with the same figures. Runs that share the cores share the 8 MB of cache, and the
+  third run, with fewer runs at once, cost 12% less CPU in all and ended 7 minutes sooner.
 * More than half of every iteration of an RF run goes to the 42 MOS of the bias and the reset
-  (above). No tolerance or bench change reaches that. A bias and reset built from fewer
+  (above). No tolerance or testbench change reaches that. A bias and reset built from fewer
   transistors cut every RF run at once, and is the first thing to weigh when the reset is
   redesigned.
 * The 40 mismatch runs at 6 Vpp (overdrive at ff_hot and settled at sf_hot) are two thirds of the
   RF runs, and each simulates the whole core for 1.5 to 2 us.
 
 Reserve for the work that follows. The pins, the reset, the backscatter switch and the limiter
-near the reader add about 120 CPU minutes of benches at this cost. At 410 plus 120 CPU minutes, CI
-would take about 70 minutes on 8 cores and well over the 120 minutes of a landing on 4 cores, so
-that work must first pay for its benches, and a reset with fewer transistors is where the CPU is.
+near the reader add about 120 CPU minutes of benches at this cost. At 361 plus 120 CPU minutes, CI
+would take about an hour on 8 cores and about two hours on 4, over the 120 minutes in which a
+landing must finish, so that work must first pay for its benches, and a reset with fewer
+transistors is where the CPU is.

@@ -34,8 +34,8 @@ rather than two.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 97b7fd2 with an
-empty HOME (exit 0, 57 min 15 s on 8 cores, 410 min of user CPU). Unless its line says otherwise,
+Every figure below comes from one run of `.ci/run` on a clean clone of commit b6124b2 with an
+empty HOME (exit 0, 50 min 18 s on 8 cores, 361 min of user CPU). Unless its line says otherwise,
 a figure is from the extracted layout: Magic's extraction of the drawn cells (capacitance only,
 parallel fingers merged), with 0.185 Ohm of pin route in series with each pin on the antenna
 fixture. The whole-front-end rows ran on the extracted core, and the reset rows on the extracted
@@ -99,7 +99,7 @@ difference was 10.5 mV at tt, 18.6 mV at ss_cold, 12.1 mV at ff_hot and 11.1 mV 
 the model's supply at 4.5 Vpp fell to 1.008, 1.060, 0.954 and 1.033 V. In `make sweeps` at commit
 bd5658f the largest difference was 20.0 mV at most at the other temperature ends.
 
-CI takes about 57 minutes on 8 cores against the 30 it aims at; the simulation notes hold its
+CI takes about 50 minutes on 8 cores against the 30 it aims at; the simulation notes hold its
 budget. What is still open is listed with its reason in signoff/pending, which CI prints.
 
 ## Getting started
