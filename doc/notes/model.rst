@@ -92,7 +92,7 @@ last 100 periods, and a run whose supply still drifts by more than 25 mV/us at i
 bench. The bench prints err_mv, the largest difference, and model_supply_v, the model's supply at
 4.5 Vpp, and writes compare.csv with the efficiency of each transistor run over its last 100
 periods. The six bridge runs, and then the six transistor runs, go side by side, one ngspice
-thread each and no more at once than the cores.
+thread each, on a quarter of the cores, since signoff runs the bench at four corners at once.
 
 The row model_supply and its planted fault read the testbench ``model_fit``, the same command with
 ``--fit-only``: block runs, fit, compiled model and its sweep, without the transistor runs. The
