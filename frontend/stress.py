@@ -9,12 +9,9 @@ import numpy as np
 from frontend.waveform import RecordError, read_wrdata
 
 
-def largest_pair(time, nodes, ground=True):
-    """Largest difference between any two of the given node voltages at any one time.
-
-    With ground, VSS (0 V) counts as one more node. Returns the voltage, the time and the two
-    node indices (-1 for ground), the higher node first.
-    """
+def spread_table(time, nodes, ground=True):
+    """Node voltages as rows (VSS last where ground counts), with the highest and lowest row and
+    their difference at each time."""
     if not nodes:
         raise RecordError("no node voltages")
     table = np.vstack(nodes)
@@ -22,16 +19,26 @@ def largest_pair(time, nodes, ground=True):
         raise RecordError("node voltages and time differ in length")
     if ground:
         table = np.vstack([table, np.zeros(len(time))])
-
+    columns = np.arange(len(time))
     high = np.argmax(table, axis=0)
     low = np.argmin(table, axis=0)
-    spread = table[high, np.arange(len(time))] - table[low, np.arange(len(time))]
+    return table, high, low, table[high, columns] - table[low, columns]
+
+
+def node_index(row, count, ground):
+    return -1 if ground and row == count else int(row)
+
+
+def largest_pair(time, nodes, ground=True):
+    """Largest difference between any two of the given node voltages at any one time.
+
+    With ground, VSS (0 V) counts as one more node. Returns the voltage, the time and the two
+    node indices (-1 for ground), the higher node first.
+    """
+    _, high, low, spread = spread_table(time, nodes, ground)
     at = int(np.argmax(spread))
-
-    def index(row):
-        return -1 if ground and row == len(nodes) else int(row)
-
-    return float(spread[at]), float(time[at]), index(high[at]), index(low[at])
+    return (float(spread[at]), float(time[at]), node_index(high[at], len(nodes), ground),
+            node_index(low[at], len(nodes), ground))
 
 
 def between_samples(time, nodes, ground=True):
@@ -48,11 +55,7 @@ def between_samples(time, nodes, ground=True):
     volts, at, high, low = largest_pair(time, nodes, ground)
     if np.any(np.diff(time) <= 0):
         raise RecordError("time does not rise")
-    table = np.vstack([*nodes, np.zeros(len(time))]) if ground else np.vstack(nodes)
-    columns = np.arange(len(time))
-    top = np.argmax(table, axis=0)
-    bottom = np.argmin(table, axis=0)
-    spread = table[top, columns] - table[bottom, columns]
+    table, top, bottom, spread = spread_table(time, nodes, ground)
 
     # local maxima away from the ends
     inner = np.flatnonzero((spread[1:-1] >= spread[:-2]) & (spread[1:-1] >= spread[2:])) + 1
@@ -80,11 +83,9 @@ def between_samples(time, nodes, ground=True):
     if peak[best] <= volts:
         return volts, at, high, low
 
-    def index(row):
-        return -1 if ground and row == len(nodes) else int(row)
-
     sample = inner[best]
-    return float(peak[best]), float(time[sample] + offset[best]), index(top[sample]), index(bottom[sample])
+    return (float(peak[best]), float(time[sample] + offset[best]), node_index(top[sample], len(nodes), ground),
+            node_index(bottom[sample], len(nodes), ground))
 
 
 def main(argv=None):
