@@ -1,5 +1,5 @@
 * UHF RFID power front end, top level
-.subckt frontend RF1 RF2 VDD VSS EN POR_N
+.subckt frontend RF1 RF2 VDD VSS EN POR_N IB
 
 * pins
 XPC1 RF1 VDD VSS pinclamp
@@ -14,6 +14,6 @@ XLIM VDD VSS limiter
 
 * bias and reset
 XBIAS VDD VSS EN IB bias
-XPOR VDD VSS IB POR_N por
+XPOR VDD VSS EN POR_N por
 
 .ends frontend
