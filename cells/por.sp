@@ -37,7 +37,8 @@ xr34 r33 r34 VSS rhigh w=0.5u l=200u b=0
 xr35 r34 c VSS rhigh w=0.5u l=200u b=0
 
 * enable
-xen c EN VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1
+* xen must beat xm3, which is fully on while the reset is released.
+xen c EN VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1
 
 * output
 * POR_N is pulled up by xop and down by rd. A stronger xop follows VDD out of a dip while c still
