@@ -17,13 +17,14 @@ cpad2 rf2 0 0.1p
 * resistance, because the extraction carries capacitance only.
 rroute1 rf1 core1 {rroute}
 rroute2 rf2 core2 {rroute}
-xdut core1 core2 vdd 0 en por_n frontend
+xdut core1 core2 vdd 0 en por_n ib frontend
 
 * enable, tied to VDD in use
 een en_drive 0 vdd 0 {enable}
 ren en_drive en 1k
 
-* logic
+* logic, with its bias input on IB
 rlogic vdd 0 {rlogic}
 xlogicp logic por_n vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xlogicn logic por_n 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1
+xlogicb ib ib 0 0 sg13_hv_nmos w=1u l=2u ng=1

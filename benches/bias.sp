@@ -5,23 +5,22 @@ vfast fastsupply 0 pwl(0 0 1u {vdd})
 rfast fastsupply fast 100
 xfast fast 0 fast fastib bias
 vfastib fastib fastload 0
-xfastload fast 0 fastload fastreset por
+xfastload fastload fastload 0 0 sg13_hv_nmos w=1u l=2u ng=1
 
 * slow ramp
 vslow slowsupply 0 pwl(0 0 1m {vdd})
 rslow slowsupply slow 100
 xslow slow 0 slow slowib bias
 vslowib slowib slowload 0
-xslowload slow 0 slowload slowreset por
+xslowload slowload slowload 0 0 sg13_hv_nmos w=1u l=2u ng=1
 
 * reference, started at its operating point
 vref refsupply 0 {vdd}
 rref refsupply ref 100
 xref ref 0 ref refib bias
 vrefib refib refload 0
-xrefload ref 0 refload refreset por
-.ic v(xref.pg)={vdd-0.65} v(xref.ga)=0.55 v(xref.gr)=0.8 v(xref.deg)=0.06
-+ v(xref.done)={vdd} v(xref.kick)=0
+xrefload refload refload 0 0 sg13_hv_nmos w=1u l=2u ng=1
+.ic v(xref.pg)={vdd-0.6} v(xref.ga)=0.5 v(xref.gr)=0.8 v(xref.deg)=0.05 v(xref.st)=0
 
 .control
 tran 10n 1.03m 0 0.2u

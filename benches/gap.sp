@@ -24,6 +24,15 @@ tran 20p 2.7u 0 0.5n
 meas tran clamp_gate_v max v(xdut.xrc.gate) from=2.1u to=2.7u
 meas tran low_v min v(vdd) from=0.1u to=2.1u
 meas tran return_vdd_v avg v(vdd) from=2.5u to=2.7u
-print clamp_gate_v low_v return_vdd_v
+
+* POR_N as a share of the supply where the supply rises back through 0.85 V after the gap
+let held_pct = 100
+let t_back = 0
+meas tran t_back when v(vdd)=0.85 rise=1 td=2.1u
+if t_back > 0
+  meas tran held_share find v(por_n)/v(vdd) at=t_back
+  let held_pct = 100*held_share
+end
+print clamp_gate_v low_v return_vdd_v held_pct
 .endc
 .end

@@ -12,7 +12,8 @@ rsource2 rf2 emf 100
 cpad1 rf1 0 0.1p
 cpad2 rf2 0 0.1p
 
-xdut rf1 rf2 vdd 0 vdd por_n frontend
+xdut rf1 rf2 vdd 0 vdd por_n ib frontend
+xlogicb ib ib 0 0 sg13_hv_nmos w=1u l=2u ng=1
 xlogicp logic por_n vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xlogicn logic por_n 0 0 sg13_hv_nmos w=0.5u l=0.6u ng=1
 

@@ -8,7 +8,8 @@ bias, reset and rail clamp on a slow ramp of VDD
 * The bias and the reset hold latches, so their current is taken from a ramp slow enough to
 * follow, 10 mV/us, rather than from an operating point.
 xbias vdd 0 vdd ib bias
-xreset vdd 0 ib por_n por
+xreset vdd 0 vdd por_n por
+xlogicb ib ib 0 0 sg13_hv_nmos w=1u l=2u ng=1
 xrail vdd 0 railclamp
 vhold vdd 0 pwl(0 0 {tramp} {vhigh})
 

@@ -6,7 +6,8 @@ rsupply supply VDD 1k
 cstore VDD 0 10p
 
 xbias VDD 0 VDD IB bias
-xdut VDD 0 IB POR_N por
+xdut VDD 0 VDD POR_N por
+xlogicb IB IB 0 0 sg13_hv_nmos w=1u l=2u ng=1
 
 * logic input
 xloadp logic POR_N VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
@@ -31,8 +32,9 @@ let t_fall = 0
 meas tran t_rise when level=0 rise=1 td=0.1m
 meas tran t_fall when level=0 fall=1 td=1m
 
+* A reset that never asserts again on the falling ramp prints a falling level of 10 V.
 let rise_v = 0
-let fall_v = 0
+let fall_v = 10
 if t_rise > 0
   meas tran rise_v find v(VDD) at=t_rise
 end
@@ -42,12 +44,12 @@ end
 
 let hyst_mv = 0
 if rise_v > 0
-  if fall_v > 0
+  if t_fall > 0
     let hyst_mv = 1000*(rise_v - fall_v)
   end
 end
 
-print rise_v hyst_mv
+print rise_v hyst_mv fall_v
 
 * waveform for the datasheet's plot
 set wr_singlescale

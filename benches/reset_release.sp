@@ -6,7 +6,8 @@ rsupply supply VDD 1k
 cstore VDD 0 10p
 
 xbias VDD 0 VDD IB bias
-xdut VDD 0 IB POR_N por
+xdut VDD 0 VDD POR_N por
+xlogicb IB IB 0 0 sg13_hv_nmos w=1u l=2u ng=1
 
 * logic input
 xloadp logic POR_N VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1

@@ -41,8 +41,8 @@ xr35 r34 c VSS rhigh w=0.5u l=200u b=0
 xen c EN VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1
 
 * output
-* POR_N is pulled up by xop and down by rd. A stronger xop follows VDD out of a dip while c still
-* lags it (8 um left POR_N at 15% of VDD at 0.85 V, sf_hot).
+* POR_N is pulled up by xop and down by rd. A wider xop follows VDD out of a dip while c still
+* lags it: at 12 um POR_N stood at 14% of VDD at 0.85 V after a dip at sf_hot.
 xop POR_N c VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1
 xrd1 POR_N rd1 VSS rhigh w=0.5u l=245u b=0
 xrd2 rd1 rd2 VSS rhigh w=0.5u l=245u b=0
