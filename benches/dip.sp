@@ -1,8 +1,8 @@
 bias and reset through a supply dip
 * The supply runs at the corner's vdd until the bias has settled, then falls as 10 pF into
-* 45 kOhm would, to the floor bottom, stays there 1 us and returns to vdd on a 1 us ramp. For a
+* 45 kOhm would, to the floor bottom, stays there 1 us and returns to vdd on a ramp of tret. For a
 * floor of 0 the fall ends at 1% of vdd.
-.param bottom=0.6 tau=0.45u tdip=10u
+.param bottom=0.6 tau=0.45u tdip=10u tret=1u
 .param tlow={tau*ln(vdd/max(bottom, 0.01*vdd))}
 .param tback={tdip + tlow + 1u}
 .param vlow={max(bottom, vdd*exp(-(tlow + 1u)/tau))}
@@ -13,7 +13,7 @@ bias and reset through a supply dip
 
 bsupply supply 0 v = time < tdip ? min(vdd, vdd*time/1u) :
 + time < tback ? max(bottom, vdd*exp(-(time - tdip)/tau)) :
-+ min(vdd, vlow + (vdd - vlow)*(time - tback)/1u)
++ min(vdd, vlow + (vdd - vlow)*(time - tback)/tret)
 rsupply supply VDD 100
 cstore VDD 0 10p
 

@@ -29,8 +29,9 @@ meas tran return_vdd_v avg v(vdd) from=2.5u to=2.7u
 let held_pct = 100
 let t_back = 0
 meas tran t_back when v(vdd)=0.85 rise=1 td=2.1u
+let share = v(por_n)/v(vdd)
 if t_back > 0
-  meas tran held_share find v(por_n)/v(vdd) at=t_back
+  meas tran held_share find share at=t_back
   let held_pct = 100*held_share
 end
 print clamp_gate_v low_v return_vdd_v held_pct
