@@ -30,18 +30,19 @@ xmh sc c VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 * xm3 copies xm1 with b for a gate, so it pulls c down once b has passed a. Every pull toward the
 * reset state is a resistor, which still works where a dip has left the MOS below threshold.
 xm3 c b VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-xr31 VDD r31 VSS rhigh w=0.5u l=245u b=0
-xr32 r31 r32 VSS rhigh w=0.5u l=245u b=0
-xr33 r32 r33 VSS rhigh w=0.5u l=245u b=0
-xr34 r33 r34 VSS rhigh w=0.5u l=245u b=0
-xr35 r34 c VSS rhigh w=0.5u l=245u b=0
+xr31 VDD r31 VSS rhigh w=0.5u l=200u b=0
+xr32 r31 r32 VSS rhigh w=0.5u l=200u b=0
+xr33 r32 r33 VSS rhigh w=0.5u l=200u b=0
+xr34 r33 r34 VSS rhigh w=0.5u l=200u b=0
+xr35 r34 c VSS rhigh w=0.5u l=200u b=0
 
 * enable
-xen c EN VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1
+* xen must beat xm3, which is fully on while the reset is released.
+xen c EN VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1
 
 * output
-* POR_N is pulled up by xop and down by rd. A stronger xop follows VDD out of a dip while c still
-* lags it (8 um left POR_N at 15% of VDD at 0.85 V, sf_hot).
+* POR_N is pulled up by xop and down by rd. A wider xop follows VDD out of a dip while c still
+* lags it: at 12 um POR_N stood at 14% of VDD at 0.85 V after a dip at sf_hot.
 xop POR_N c VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1
 xrd1 POR_N rd1 VSS rhigh w=0.5u l=245u b=0
 xrd2 rd1 rd2 VSS rhigh w=0.5u l=245u b=0
