@@ -1,4 +1,5 @@
-# Beta-multiplier bias: matched NMOS below a Metal3 channel, PMOS and the start-up above it
+# Beta-multiplier bias: matched NMOS and the start-up below a Metal3 channel, the PMOS mirror above
+# it and the long start-up PMOS over the well-tie rail
 from common import Canvas, Transistor, filled_stack
 
 GAP = 2.5
@@ -119,11 +120,15 @@ class Rows:
                 canvas.box("Metal3", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
 
     def port(self, net):
+        """Label on the net's track, which is drawn at least 4 um long so that the level above
+        finds room for its via stack."""
         xs = [x for x, _ in self.reach[net]]
-        self.canvas.label("Metal3", net, (min(xs) + max(xs)) / 2, self.tracks[net])
+        middle, y = (min(xs) + max(xs)) / 2, self.tracks[net]
+        self.canvas.box("Metal3", middle - 2.0, y - 0.2, middle + 2.0, y + 0.2)
+        self.canvas.label("Metal3", net, middle, y)
 
 
-TRACKS = ["VSS", "ga", "deg", "gr", "EN", "enb", "kicks", "kick", "done", "pg", "IB", "VDD"]
+TRACKS = ["VSS", "foot", "ga", "deg", "gr", "st", "pg", "EN", "IB", "VDD"]
 
 # pair: 3 by 3 units of 2/2 um, xma in the centre and the eight of xmb around it
 PAIR_COLUMN = 3.7
@@ -135,39 +140,32 @@ PAIR_HEIGHT = 2 * PAIR_ROW + 2.0 + Transistor.STRAP + 0.18
 TRIODE_UNIT = dict(w="0.5u", l="20u", ng=1)
 TRIODE = [
     ("VSS", "VSS", "VSS", TRIODE_UNIT),
-    ("VSS", "gr", "deg", TRIODE_UNIT),
-    ("VSS", "gr", "gr", TRIODE_UNIT),
-    ("VSS", "gr", "deg", TRIODE_UNIT),
+    ("foot", "gr", "deg", TRIODE_UNIT),
+    ("foot", "gr", "gr", TRIODE_UNIT),
+    ("foot", "gr", "deg", TRIODE_UNIT),
     ("VSS", "VSS", "VSS", TRIODE_UNIT),
 ]
 
+# enable and start-up NMOS beside the triode row
+# xs3 is drawn as two 8 um fingers to fit the row's height; LVS merges them into the one device.
+STARTUP = [
+    ("VSS", "EN", "foot", dict(w="2u", l="0.6u", ng=1)),
+    ("foot", "st", "pg", dict(w="0.5u", l="4u", ng=1)),
+    ("VSS", "ga", "st", dict(w="16u", l="2u", ng=2)),
+]
+
 # mirror in a row with dummies, the diode xmp2 in the middle of the loop's three
-MIRROR_UNIT = dict(w="4u", l="4u", ng=1)
+MIRROR_UNIT = dict(w="2u", l="4u", ng=1)
 PMOS = [
-    ("VDD", "EN", "enb", dict(w="0.5u", l="0.5u", ng=1)),
-    ("VDD", "EN", "pg", dict(w="0.5u", l="0.5u", ng=1)),
     ("VDD", "VDD", "VDD", MIRROR_UNIT),
     ("VDD", "pg", "ga", MIRROR_UNIT),
     ("VDD", "pg", "pg", MIRROR_UNIT),
     ("VDD", "pg", "gr", MIRROR_UNIT),
     ("VDD", "pg", "IB", MIRROR_UNIT),
     ("VDD", "VDD", "VDD", MIRROR_UNIT),
-    ("VDD", "pg", "done", dict(w="1u", l="2u", ng=1)),
-    ("VDD", "done", "kick", dict(w="0.5u", l="1u", ng=1)),
 ]
 
-# enable and start-up NMOS, right of the well
-STARTUP = [
-    ("VSS", "EN", "enb", dict(w="0.5u", l="0.6u", ng=1)),
-    ("VSS", "enb", "ga", dict(w="0.5u", l="0.6u", ng=1)),
-    ("VSS", "enb", "gr", dict(w="0.5u", l="0.6u", ng=1)),
-    ("VSS", "enb", "done", dict(w="0.5u", l="0.6u", ng=1)),
-    ("VSS", "done", "kick", dict(w="0.5u", l="1u", ng=1)),
-    ("VSS", "done", "VSS", dict(w="4u", l="4u", ng=1)),
-    ("VSS", "kick", "done", dict(w="0.5u", l="20u", ng=1)),
-    ("kicks", "kick", "pg", dict(w="0.5u", l="10u", ng=1)),
-    ("VSS", "EN", "kicks", dict(w="2u", l="0.6u", ng=1)),
-]
+PULL_UP = dict(w="0.5u", l="150u", ng=1)
 
 
 def pair(rows, x):
@@ -176,8 +174,8 @@ def pair(rows, x):
     Each unit row has its gates joined on Metal1 over it, and xmb's sources on a Metal2 strap
     along the bottom of the units and its drains on one along the top. The three gate lines meet
     in a Metal1 spine on the left, the source straps in a Metal2 column on the left and the drain
-    straps in one on the right. xma's drain joins its gate line, and its source goes down to the
-    rail on Metal4, over the units below."""
+    straps in one on the right. xma's drain joins its gate line, and its source rises to its track
+    on Metal4, over the unit above."""
     canvas = rows.canvas
     y = rows.lower_y
     spine = x - 0.75
@@ -195,10 +193,7 @@ def pair(rows, x):
             source, drain = [(strip[0] + strip[2]) / 2 for strip in unit.strips]
             if (row, column) == (1, 1):
                 canvas.box("Metal1", unit.strips[1][0], top - 0.2, unit.strips[1][2], gate[3])
-                rail = rows.base + RAIL / 2
-                filled_stack(canvas, "Metal1", "Metal4", source - DROP, middle - 0.25, source + DROP, middle + 0.25)
-                canvas.box("Metal4", source - DROP, rail - 0.25, source + DROP, middle + 0.25)
-                filled_stack(canvas, "Metal1", "Metal4", source - DROP, rail - 0.25, source + DROP, rail + 0.25)
+                rows.drop("foot", source, middle, "Metal4")
                 continue
             canvas.via("Metal1", "Metal2", source - DROP, bottom + 0.15, source + DROP, bottom + 0.45)
             canvas.via("Metal1", "Metal2", drain - DROP, top - 0.45, drain + DROP, top - 0.15)
@@ -214,16 +209,32 @@ def pair(rows, x):
     return pg_x + DROP + GAP
 
 
+def pull_up(rows, x):
+    """xs2 over the well-tie rail, in the same well, from x; returns where its channel ends.
+
+    Its source goes straight down to the rail on Metal1. Its drain and its gate go down to their
+    tracks on Metal4, right of the mirror, where the upper row has nothing."""
+    canvas = rows.canvas
+    device = Transistor(canvas, "pmosHV", x, rows.rail_y + 2.0, gate_side="top", **PULL_UP)
+    source, drain = device.strips
+    canvas.box("Metal1", source[0], rows.rail_y + 0.5, source[2], source[3])
+    middle = (device.active[1] + device.active[3]) / 2
+    rows.drop("st", (drain[0] + drain[2]) / 2, middle, "Metal4")
+    gate = device.gate
+    rows.drop("VSS", gate[2] - 3.0, (gate[1] + gate[3]) / 2, "Metal4")
+    return device.active[2]
+
+
 def draw():
     canvas = Canvas("bias")
-    rows = Rows(canvas, TRACKS, PAIR_HEIGHT, height(PMOS, STARTUP))
-    lower_right = rows.row("nmosHV", pair(rows, 4.0), False, TRIODE)
+    rows = Rows(canvas, TRACKS, PAIR_HEIGHT, height(PMOS))
+    triode_right = rows.row("nmosHV", pair(rows, 4.0), False, TRIODE)
+    lower_right = rows.row("nmosHV", triode_right, False, STARTUP)
     well_left = 3.0
-    well_right = rows.row("pmosHV", well_left + 2.5, True, PMOS) - 1.0
-    startup_left = well_right + WELL_SPACE
-    upper_right = rows.row("nmosHV", startup_left + 1.5, True, STARTUP)
-    width = max(lower_right, upper_right) + 1.0
-    rows.finish(width, (well_left, well_right), (startup_left, upper_right - 1.0))
+    rows.row("pmosHV", well_left + 2.5, True, PMOS)
+    well_right = pull_up(rows, well_left + 1.0) + 2.5
+    width = max(lower_right, well_right + 1.5)
+    rows.finish(width, (well_left, well_right))
 
     canvas.label("Metal1", "VSS", width / 2, RAIL / 2)
     canvas.label("Metal1", "VDD", well_left + 2.0, rows.rail_y + 0.5)

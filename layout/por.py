@@ -1,208 +1,169 @@
-# Power-on reset: the load and the divider as stacks of rhigh bars, the detector rows above them
-from bias import DROP, GAP, RAIL, WELL_SPACE, Rows, height
-from common import Canvas, Transistor, filled_stack
+# Power-on reset: the resistor bars in one stack at the bottom, the detector rows above them
+from bias import DROP, RAIL, WELL_SPACE, Rows, height
+from common import Canvas, filled_stack
 
-# bars bottom to top, with the nets on their left and right ends
-# xr1, the only segment above the tap, sits in the middle of the divider, so it shares its
-# centroid with the sixteen below the tap. In the load, the seven segments that xph shorts
-# (xl1 to xl7) share their centroid with the other twelve in the same way.
-DIVIDER = [
-    ("dummy", "VSS", "VSS"),
-    ("xr17", "bottom15", "VSS"),
-    ("xr16", "bottom15", "bottom14"),
-    ("xr15", "bottom13", "bottom14"),
-    ("xr14", "bottom13", "bottom12"),
-    ("xr13", "bottom11", "bottom12"),
-    ("xr12", "bottom11", "bottom10"),
-    ("xr11", "bottom9", "bottom10"),
-    ("xr10", "bottom9", "bottom8"),
-    ("xr1", "VDD", "tap"),
-    ("xr2", "bottom1", "tap"),
-    ("xr3", "bottom1", "bottom2"),
-    ("xr4", "bottom3", "bottom2"),
-    ("xr5", "bottom3", "bottom4"),
-    ("xr6", "bottom5", "bottom4"),
-    ("xr7", "bottom5", "bottom6"),
-    ("xr8", "bottom7", "bottom6"),
-    ("xr9", "bottom7", "bottom8"),
-    ("dummy", "VSS", "VSS"),
+# bars bottom to top, with the nets on their left and right ends and their length
+# ra and rb alternate in pairs (A B B A A B B A A B), which puts their centroids 0.2 of a pitch
+# apart, the least that five bars each allow. A shorter bar keeps its right end in line. The
+# bottom dummy is tied to VDD, where its neighbours start, so it needs no riser of its own.
+STACK = [
+    ("dummy", "VDD", "VDD", 245),
+    ("xra1", "ra1", "VDD", 245),
+    ("xrb1", "rb1", "VDD", 245),
+    ("xrb2", "rb1", "rb2", 245),
+    ("xra2", "ra1", "ra2", 245),
+    ("xra3", "ra3", "ra2", 245),
+    ("xrb3", "rb3", "rb2", 245),
+    ("xrb4", "rb3", "rb4", 245),
+    ("xra4", "ra3", "ra4", 245),
+    ("xra5", "a", "ra4", 245),
+    ("xrb5", "b", "rb4", 245),
+    ("xrc1", "s", "sc", 170),
+    ("xrc2", "VSS", "sc", 150),
+    ("xr31", "r31", "VDD", 200),
+    ("xr32", "r31", "r32", 200),
+    ("xr33", "r33", "r32", 200),
+    ("xr34", "r33", "r34", 200),
+    ("xr35", "c", "r34", 200),
+    ("xrd1", "rd1", "POR_N", 245),
+    ("xrd2", "rd1", "rd2", 245),
+    ("xrd3", "rd3", "rd2", 245),
+    ("xrd4", "rd3", "rd4", 245),
+    ("xrd5", "VSS", "rd4", 245),
+    ("dummy", "VSS", "VSS", 245),
 ]
 
-LOAD = [
-    ("dummy", "VSS", "VSS"),
-    ("xl19", "load18", "a"),
-    ("xl18", "load18", "load17"),
-    ("xl17", "load16", "load17"),
-    ("xl1", "VDD", "load1"),
-    ("xl16", "load16", "load15"),
-    ("xl15", "load14", "load15"),
-    ("xl2", "load2", "load1"),
-    ("xl14", "load14", "load13"),
-    ("xl3", "load2", "load3"),
-    ("xl4", "load4", "load3"),
-    ("xl5", "load4", "load5"),
-    ("xl13", "load12", "load13"),
-    ("xl6", "load6", "load5"),
-    ("xl12", "load12", "load11"),
-    ("xl11", "load10", "load11"),
-    ("xl7", "load6", "load7"),
-    ("xl8", "load8", "load7"),
-    ("xl9", "load8", "load9"),
-    ("xl10", "load10", "load9"),
-    ("dummy", "VSS", "VSS"),
-]
+# nets that rise to the channel, by bar end, with their lane: 0 over the head, 1 and 2 further out
+RISERS = {("left", "b"): 0, ("left", "a"): 1, ("left", "c"): 0, ("left", "s"): 0,
+          ("right", "POR_N"): 0, ("right", "sc"): 1, ("right", "VDD"): 2}
 
 WIDTH = 0.5
-BAR_PITCH = 1.5
-TRACK = 0.9
-PAD = 0.28
-BAR_X = 10.0
-SHARED = 4
+LENGTH = 245.0
+PITCH = 0.7
+SPREAD = 1.32
+HEAD = 0.28
+LANE = 0.55
+BAR_X = 1.0
+CELL_WIDTH = BAR_X + LENGTH + HEAD + 2 * LANE + 0.15
 
-TRACKS = ["VSS", "IB", "tail", "tap", "a", "b", "c", "m", "load7", "pb", "POR_N", "VDD"]
+TRACKS = ["VSS", "s", "a", "b", "c", "sc", "EN", "POR_N", "VDD"]
 
 # (left strips, gate, right strips, size), left to right
-# xmi and xmn sit between the two halves of xmt, with dummies of xmt's unit at the ends.
-TAIL_UNIT = dict(w="2u", l="2u", ng=1)
-TAIL_HALF = dict(w="16u", l="2u", ng=8)
+# xm1 stands between the two halves of xm2, xm3 beside them, with dummies at the row's ends.
+UNIT = dict(w="5u", l="4u", ng=1)
+HALF = dict(w="20u", l="4u", ng=4)
 LOWER = [
-    ("VSS", "VSS", "VSS", TAIL_UNIT),
-    ("VSS", "IB", "tail", TAIL_HALF),
-    ("VSS", "IB", "IB", dict(w="1u", l="2u", ng=1)),
-    ("VSS", "IB", "pb", dict(w="1u", l="2u", ng=1)),
-    ("VSS", "IB", "tail", TAIL_HALF),
-    ("VSS", "VSS", "VSS", TAIL_UNIT),
+    ("VSS", "VSS", "VSS", UNIT),
+    ("s", "a", "b", HALF),
+    ("VSS", "a", "a", UNIT),
+    ("s", "a", "b", HALF),
+    ("VSS", "b", "c", dict(w="4u", l="4u", ng=1)),
+    ("VSS", "VSS", "VSS", UNIT),
 ]
 
-# detector between a dummy below and one above, all three 1/64 um
-DETECTOR = dict(w="1u", l="64u", ng=1)
-DETECTOR_PITCH = 2.5
-DETECTOR_HEIGHT = 2 * DETECTOR_PITCH + 1.0 + Transistor.STRAP + 0.18
-
-PMOS_UNIT = dict(w="4u", l="2u", ng=1)
 PMOS = [
-    ("VDD", "VDD", "VDD", PMOS_UNIT),
-    ("VDD", "pb", "pb", PMOS_UNIT),
-    ("VDD", "pb", "m", PMOS_UNIT),
-    ("VDD", "VDD", "VDD", PMOS_UNIT),
-    ("m", "a", "b", dict(w="1u", l="0.5u", ng=1)),
-    ("VDD", "b", "c", dict(w="1u", l="0.5u", ng=1)),
-    ("VDD", "c", "POR_N", dict(w="2u", l="0.5u", ng=1)),
-    ("VDD", "POR_N", "load7", dict(w="4u", l="0.5u", ng=1)),
-    ("VDD", "c", "VDD", dict(w="2u", l="2u", ng=1)),
+    ("VDD", "EN", "c", dict(w="3u", l="0.5u", ng=1)),
+    ("VDD", "c", "POR_N", dict(w="3u", l="0.5u", ng=1)),
 ]
 
 UPPER_NMOS = [
-    ("VSS", "a", "b", dict(w="1u", l="1u", ng=1)),
-    ("VSS", "b", "c", dict(w="0.5u", l="0.6u", ng=1)),
-    ("VSS", "c", "POR_N", dict(w="1u", l="0.6u", ng=1)),
-    ("VSS", "b", "VSS", dict(w="2u", l="2u", ng=1)),
-    ("VSS", "POR_N", "VSS", dict(w="2u", l="2u", ng=1)),
+    ("VSS", "c", "sc", dict(w="1u", l="0.6u", ng=1)),
 ]
 
 
-def columns(ends, own):
-    """Metal2 columns of one end, as net -> column. Nets whose bars do not overlap share a
-    column, except the nets in own, which rise to the channel. Each of those keeps one column
-    past the shared ones, the same in every stack, so a riser from a lower stack only ever
-    passes a column of its own net in the stack above."""
-    spans = sorted((min(rows), max(rows), net) for net, rows in ends.items() if net not in own)
-    last, column = [], {}
-    for low, high, net in spans:
-        for index, end in enumerate(last):
-            if end < low - 1:
-                break
-        else:
-            index = len(last)
-            last.append(0)
-        last[index] = high
-        column[net] = index
-    if len(last) > SHARED:
-        raise RuntimeError(f"{len(last)} shared columns, more than {SHARED}")
-    for order, net in enumerate(own):
-        if net in ends:
-            column[net] = SHARED + order
-    return column
+def levels():
+    """Middle of each bar. Neighbours of one length share their implants and blocks at PITCH. A
+    bar of another length than the one below keeps SPREAD from it, where each layer keeps its
+    own space, because the shorter bar's inner head would stand too close to the salicide block
+    of the longer one (Sal.d, Sal.e)."""
+    middles, below = [], None
+    for *_, length in STACK:
+        y = WIDTH / 2 if below is None else middles[-1] + (PITCH if length == below else SPREAD)
+        middles.append(y)
+        below = length
+    return middles
 
 
-def bars(canvas, table, length, y, own):
-    """A stack of bars from y up; returns the top end of each net's column, and the top."""
-    bar = canvas.pcell("rhigh", w=f"{WIDTH}u", l=f"{length}u", b=0)
-    ends = {"left": {}, "right": {}}
-    for index, (_, left, right) in enumerate(table):
-        canvas.place(bar, BAR_X, y + index * BAR_PITCH + WIDTH, rotation=3)
-        ends["left"].setdefault(left, []).append(index)
-        ends["right"].setdefault(right, []).append(index)
+def bars(canvas, rail):
+    """The stack from y = 0 up to the substrate rail at rail; returns where each rising net
+    leaves it, as net -> [(x, y)].
 
-    # one Metal2 column a net at each end, with Metal1 stubs from the bar heads
+    Heads of one net in one column are joined on Metal1 where their bars are neighbours and by a
+    Metal2 strap over the heads otherwise. A dummy is shorted on Metal1 along its length. VSS goes
+    up to the rail, on Metal1 from the top bar and on Metal2 over the bars from below it."""
+    columns = {}
+    middles = levels()
+    for index, (_, left, right, length) in enumerate(STACK):
+        x = BAR_X + LENGTH - length
+        middle = middles[index]
+        canvas.place(canvas.pcell("rhigh", w=f"{WIDTH}u", l=f"{length}u", b=0), x, middle + WIDTH / 2, rotation=3)
+        columns.setdefault(("left", left, x - HEAD), []).append(index)
+        columns.setdefault(("right", right, x + length + HEAD), []).append(index)
+        if left == right:
+            canvas.box("Metal1", x - HEAD, middle - 0.15, x + length + HEAD, middle + 0.15)
+
+    # heads of one net more than three bars apart are wired as separate runs
+    runs = []
+    for (side, net, x), rows in columns.items():
+        run = [rows[0]]
+        for row in rows[1:]:
+            if row - run[-1] > 3:
+                runs.append((side, net, x, run))
+                run = []
+            run.append(row)
+        runs.append((side, net, x, run))
+
     risers = {}
-    for side, head, step in (("left", BAR_X - PAD, -1), ("right", BAR_X + length + PAD, 1)):
-        column = columns(ends[side], own)
-        for net, rows in ends[side].items():
-            x = head + step * (0.9 + column[net] * TRACK)
-            middles = [y + row * BAR_PITCH + WIDTH / 2 for row in rows]
-            for middle in middles:
-                canvas.box("Metal1", head - 0.13 * step, middle - 0.23, x + 0.2 * step, middle + 0.23)
-                canvas.via("Metal1", "Metal2", x - 0.2, middle - 0.23, x + 0.2, middle + 0.23)
-            canvas.box("Metal2", x - 0.2, min(middles) - 0.23, x + 0.2, max(middles) + 0.23)
-            risers[(net, side)] = (x, max(middles))
-    return risers, y + len(table) * BAR_PITCH
+    for side, net, x, rows in runs:
+        heads = [middles[row] for row in rows]
+        low, high = min(heads), max(heads)
+        if rows == list(range(rows[0], rows[-1] + 1)):
+            canvas.box("Metal1", x - 0.13, low - 0.23, x + 0.13, high + 0.23)
+        else:
+            canvas.box("Metal2", x - DROP, low - DROP, x + DROP, high + DROP)
+            for y in heads:
+                canvas.via("Metal1", "Metal2", x - 0.1, y - 0.2, x + 0.1, y + 0.2)
 
+        if net == "VSS":
+            metal = "Metal1" if rows[-1] == len(STACK) - 1 else "Metal2"
+            canvas.box(metal, x - DROP, high, x + DROP, rail + RAIL / 2)
+            if metal == "Metal2":
+                canvas.via("Metal1", "Metal2", x - 0.1, high - 0.2, x + 0.1, high + 0.2)
+                canvas.via("Metal1", "Metal2", x - DROP, rail + 0.3, x + DROP, rail + RAIL - 0.3)
 
-def detector(rows, x):
-    """xmc between its dummies from x. The dummies are tied on Metal1, gate, strips and all, to
-    a VSS spine on the right that runs down to the rail, so nothing of theirs crosses xmc's
-    drops."""
-    canvas = rows.canvas
-    y = rows.lower_y
-    device = rows.device("nmosHV", x, False, "tail", "tap", "a", DETECTOR, lift=DETECTOR_PITCH)
-    spine = device.active[2] + 0.6
-    for lift in (0.0, 2 * DETECTOR_PITCH):
-        dummy = Transistor(canvas, "nmosHV", x, y + lift, gate_side="top", **DETECTOR)
-        gate = dummy.gate
-        canvas.box("Metal1", dummy.strips[0][0], gate[1], spine + 0.3, gate[3])
-        for strip in dummy.strips:
-            canvas.box("Metal1", strip[0], strip[1], strip[2], gate[3])
-    canvas.box("Metal1", spine, rows.base + RAIL - 0.5, spine + 0.3, gate[3])
-
-    # one thick-oxide area over the three, since their own ones would stand too close
-    canvas.box("ThickGateOx", x - 0.27, y - 0.52, device.active[2] + 0.27, y + 2 * DETECTOR_PITCH + 1.52)
-    return spine + 0.3 + GAP
+        # risers leave from the net's top head, over it or from a Metal1 stub out to their lane
+        if (side, net) in RISERS:
+            step = -1 if side == "left" else 1
+            lane = x + step * RISERS[(side, net)] * LANE
+            canvas.box("Metal1", min(x, lane) - DROP, high - 0.23, max(x, lane) + DROP, high + 0.23)
+            risers.setdefault(net, []).append((lane, high))
+    return risers
 
 
 def draw():
     canvas = Canvas("por")
+    base = levels()[-1] + WIDTH / 2 + 0.8
+    risers = bars(canvas, base)
 
-    # load at the bottom, divider over it
-    rising = ["VSS", "VDD", "tap", "load7", "a"]
-    load_risers, load_top = bars(canvas, LOAD, 200.0, 1.5, rising)
-    divider_risers, divider_top = bars(canvas, DIVIDER, 100.0, load_top + 0.5, rising)
-    width = BAR_X + 200.0 + PAD + TRACK * (SHARED + 5) + 1.5
+    # detector rows above the stack, on its substrate rail
+    rows = Rows(canvas, TRACKS, height(LOWER), height(PMOS, UPPER_NMOS), base=base)
+    for net, spots in risers.items():
+        for x, y in spots:
+            track = rows.tracks[net]
+            filled_stack(canvas, "Metal1", "Metal4", x - DROP, y - 0.25, x + DROP, y + 0.25)
+            canvas.box("Metal4", x - DROP, y - 0.25, x + DROP, track + 0.25)
+            canvas.via("Metal3", "Metal4", x - DROP, track - 0.2, x + DROP, track + 0.2)
+            rows.reach[net].append((x, "Metal4"))
 
-    # detector rows above, on their own substrate rail
-    rows = Rows(canvas, TRACKS, DETECTOR_HEIGHT, height(PMOS, UPPER_NMOS), base=divider_top + 1.0)
-
-    # bar nets up to their tracks on Metal4, beside the rows or under the lower one
-    risers = [(net, divider_risers[(net, side)]) for net, side in
-              (("tap", "right"), ("VDD", "left"), ("VSS", "left"), ("VSS", "right"))]
-    risers += [(net, load_risers[(net, side)]) for net, side in
-               (("VDD", "left"), ("load7", "right"), ("a", "right"), ("VSS", "left"), ("VSS", "right"))]
-    for net, (x, y) in risers:
-        track = rows.tracks[net]
-        filled_stack(canvas, "Metal2", "Metal4", x - DROP, y - 0.25, x + DROP, y + 0.25)
-        canvas.box("Metal4", x - DROP, y - 0.25, x + DROP, track + 0.25)
-        canvas.via("Metal3", "Metal4", x - DROP, track - 0.2, x + DROP, track + 0.2)
-        rows.reach[net].append((x, "Metal4"))
-
-    detector(rows, rows.row("nmosHV", BAR_X + 2.0, False, LOWER))
-    well_left = BAR_X + 1.0
+    rows.row("nmosHV", 4.0, False, LOWER)
+    well_left = 3.0
     well_right = rows.row("pmosHV", well_left + 2.5, True, PMOS) - 1.0
     upper_left = well_right + WELL_SPACE
     upper_right = rows.row("nmosHV", upper_left + 1.5, True, UPPER_NMOS)
-    rows.finish(width, (well_left, well_right), (upper_left, upper_right - 1.0))
+    rows.finish(CELL_WIDTH, (well_left, well_right), (upper_left, upper_right - 1.0))
 
-    canvas.label("Metal1", "VSS", width / 2, rows.base + RAIL / 2)
+    canvas.label("Metal1", "VSS", CELL_WIDTH / 2, base + RAIL / 2)
     canvas.label("Metal1", "VDD", well_left + 2.0, rows.rail_y + 0.5)
-    for net in ("IB", "POR_N"):
+    for net in ("EN", "POR_N"):
         rows.port(net)
     return canvas
