@@ -364,10 +364,10 @@ def draw():
             attempt(f"{leaf.name} {port} down to its bus by a",
                     lambda: wiring.drop(leaf, port, metal, bus))
 
-    # bias current and the two logic ports
-    attempt("bias IB to the reset on", lambda: wiring.join(
-        wiring.lift(names["bias"], "IB", "TopMetal2"), wiring.lift(names["por"], "IB", "TopMetal2")))
-    for name, port in (("bias", "EN"), ("por", "POR_N")):
+    # enable to both, and the three logic ports
+    attempt("EN from the bias to the reset on", lambda: wiring.join(
+        wiring.lift(names["bias"], "EN", "TopMetal2"), wiring.lift(names["por"], "EN", "TopMetal2")))
+    for name, port in (("bias", "EN"), ("bias", "IB"), ("por", "POR_N")):
         def label(name=name, port=port):
             x, y = wiring.lift(names[name], port, "TopMetal2")
             canvas.label("TopMetal2", port, x, y)
