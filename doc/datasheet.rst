@@ -5,8 +5,9 @@ This IP turns the 915 MHz carrier on the two antenna pins of a passive UHF RFID 
 (ISO/IEC 18000-63) into the tag's supply. It is built in IHP SG13G2 from sg13_hv devices only. A
 complementary bridge rectifier charges a 10 pF MIM capacitor on VDD. Pin clamps and an RC-triggered
 rail clamp protect the pins and the supply, a shunt limiter bounds VDD near the reader, and a
-MOS-only bias feeds a power-on reset that holds the logic in reset until VDD has passed 0.96 to
-1.03 V, depending on the corner. The front end has no trim and no logic, and EN is its only
+MOS-only bias gives the logic a reference current. A power-on reset holds the logic in reset until
+VDD has passed about 1 V, and asserts again whenever VDD falls below about 0.85 V, in every
+reader pulse as on a slow supply. The front end has no trim and no logic, and EN is its only
 control pin.
 
 Block diagram
@@ -18,14 +19,15 @@ Block diagram
       RF1 ──┬─[pinclamp]─┐   ┌────────── bridge ────────────┐
             │            ├───┤ MN1 MN2 gates cross-connected ├── VDD ──┬──────────┬─────────┬─────> VDD (logic)
       RF2 ──┴─[pinclamp]─┘   │ MP1 MP2 diode-connected      │         │          │         │
-                             │ C1 2 x 5 pF cap_cmim         │    [railclamp] [limiter] [bias]─IB─>[por]──> POR_N
-                             └──────────────────────────────┘                        EN ─^
+                             │ C1 2 x 5 pF cap_cmim         │    [railclamp] [limiter] [bias]──> IB
+                             └──────────────────────────────┘                     EN ─┴─>[por]──> POR_N
       VSS ──────────────────────────────────────────────────────────────────────────────────────────
 
 In each half-cycle the cross-connected NMOS pull the lower pin to VSS and the diode-connected PMOS
 pass the higher pin to VDD, so the current crosses one threshold drop rather than two. The well of
-each PMOS follows the higher of its pin and VDD. Only a copy of the bias current IB pulls the
-reset's output stage up, so POR_N stays below half the supply until the bias has started.
+each PMOS follows the higher of its pin and VDD. The reset takes nothing from the bias, and every
+path that pulls POR_N toward the reset state works without a transistor above threshold (see
+Power-on reset).
 
 Ports
 -----
@@ -47,10 +49,14 @@ Ports
      - ground and substrate
    * - EN
      - input, VDD domain
-     - high runs the bias and the reset. Tie it to VDD in use. Low holds POR_N low
+     - high runs the bias and the reset. Tie it to VDD in use. Low pulls POR_N low within 20 ns
+       and stops IB
    * - POR_N
      - output, VDD domain
      - low while the logic must stay in reset
+   * - IB
+     - current out
+     - about 30 to 80 nA from a PMOS to the logic's bias input, for example a diode-connected NMOS
 
 Operating conditions
 --------------------
@@ -113,8 +119,8 @@ Typical application
 -------------------
 
 The two antenna pins go to the tag's antenna through its bond pads. VDD and VSS supply the tag's
-logic, EN is tied to VDD and POR_N drives the logic's reset input. Nothing else is needed outside
-the front end, because the storage capacitor is on chip.
+logic, EN is tied to VDD, POR_N drives the logic's reset input and IB feeds the logic's bias input.
+Nothing else is needed outside the front end, because the storage capacitor is on chip.
 
 For example, with the logic taken as 45 kOhm and 4.5 Vpp on the pins at ss_cold, the supply
 crosses 1.1 V 1.20 us after the carrier starts, the reset lets go at 1.87 us with VDD at 1.224 V,
@@ -124,6 +130,63 @@ extracted core).
 
 The front end has no modulator. A backscatter switch across the antenna pins is not part of this
 IP yet.
+
+Power-on reset
+--------------
+
+The reset releases on a rising supply at 0.94 to 1.05 V and asserts again on a falling supply at
+0.77 to 0.89 V, with 68 to 230 mV of hysteresis, over the four corners and 30 mismatch samples at
+each (1 ms ramps, ``signoff sim signoff/frontend.toml por --samples 30 --schematic``). The
+hysteresis grows with temperature, 80 mV at ss_cold and 210 mV at ff_hot on the nominal devices.
+A supply held at 1.0 V, as a backscatter reply can leave it, resets nothing. The extracted
+figures of CI are in the results table (rows ``por_rise``, ``por_hyst``, ``por_fall``).
+
+In a reader pulse the carrier stops and VDD falls with 10 pF and the logic's load. The reset asserts
+in the fall and holds POR_N low while the supply is low, whether or not the bias runs, and releases
+once the supply is back past its release level. With the supply falling as 10 pF into 45 kOhm would
+to a floor of 0, 0.3 or 0.6 V, 1 us there and a 1 us return, POR_N stood at 1.5% of VDD at most
+where VDD passed 0.85 V on the way back, and the reset released 0.52 to 1.43 us after the return
+began, at every corner. With a floor of 0.95 V POR_N never went below 99% of VDD (testbench
+``dip``, schematic, ``signoff sim signoff/frontend.toml dip --at bottom=0,0.3,0.6,0.95
+--schematic``). On the whole front end, a 2 us carrier gap with an abrupt return left POR_N at 6.6%
+of VDD at most at 0.85 V (testbench ``gap``, schematic, 4.5 and 6 Vpp). EN low pulls POR_N below
+half of VDD within 16 ns, and POR_N rises again within 0.13 us of EN's return (testbench
+``enable``, schematic).
+
+The reset releases before the bias has settled: after a dip or EN the bias takes up to 8 us to
+come within 10% of its current (row ``bias_start``), while POR_N rises within 1.5 us. Logic that
+needs an accurate IB should wait about 8 us after POR_N rises.
+
+The front end keeps the supply only for about 0.2 us once the carrier stops (see Hold-up through a
+carrier gap), so a tag that must keep its logic running through a reader pulse needs storage of its
+own. Holding 1.0 V from 1.2 V through a pulse of length T takes C = (I + Iq) T / 0.2 V, where I
+is the logic's current and Iq the front end's own draw, 2.3 uA at 1.5 V at tt (testbench ``iq``,
+schematic) and less at 1.0 to 1.2 V. The table is that plain calculation with Iq left out, so each
+figure is a lower bound:
+
+.. list-table:: Storage for 1.0 V through a reader pulse, from 1.2 V (pF)
+   :header-rows: 1
+
+   * - logic current
+     - 2 us
+     - 6.25 us
+     - 13 us
+   * - 1 uA
+     - 10
+     - 31
+     - 65
+   * - 3 uA
+     - 30
+     - 94
+     - 195
+   * - 10 uA
+     - 100
+     - 312
+     - 650
+   * - 27 uA (1.2 V on 45 kOhm)
+     - 270
+     - 844
+     - 1755
 
 The limiter at 6 Vpp
 --------------------
@@ -214,15 +277,11 @@ CI prints, and no release can be cut while one does. None is marked out of reach
 
 * The rail clamp has no HBM make target yet. Its testbench fires it with an HBM-like event, and it
   stays on for 0.47 to 0.59 us (row ``hbm_on``), but a standard HBM waveform has not been run.
-* At the crossings of the specification's ranges the reset's release leaves 0.85 to 1.1 V where the
-  resistor corner opposes the devices' corner. It reads 1.112 V (ss, -40 C, bcs passives),
-  1.124 V (ss, 85 C, bcs) and 0.816 V (ff, 85 C, wcs), because the trip follows the absolute value
-  of the rhigh load. These are schematic figures from ``signoff sim`` on
-  signoff/crossings/crossings.toml (``make crossings``), recorded in the crossings notes.
-* The reset does not assert through a carrier gap. At tt POR_N follows VDD down in the gap and
-  stays high after a 0.5 us gap. At ss_cold after a 2 us gap it never asserts, and POR_N is high at
-  0.82 V before the bias restarts, because the second stage keeps its charge. These are schematic
-  runs of the design review (findings P2 and P3). No row or testbench holds this yet.
+* A dip from 2.5 V with wcs resistors at 85 C, outside the configured corners, does not reset:
+  after 1 us at 0.6 V POR_N is still at 93 to 99% of VDD at 0.85 V, and after a dip to 0 V at 8
+  to 18% (runs of our own with the dip testbench, schematic). At the crossings, from 1.2 V, a dip
+  to 0.6 V at ff, -40 C, wcs left 14.7% (``signoff sim signoff/crossings/crossings.toml dip``,
+  schematic). The reset notes give the cause.
 * The core is 342 by 259 um against the 250 by 250 um of the plan. The reset's 200 um load bars
   make it 220 um wide, and it stands past the supply buses.
 * CI takes longer than the 30 minutes and 200 CPU minutes that it aims at: 50 min 18 s with
@@ -336,9 +395,9 @@ its level at 4.5 Vpp to 1.0 V in 0.096 to 0.135 us and to 0.85 V, the lowest lev
 reset may release, in 0.168 to 0.204 us. A reader's data pulse is far longer, 2 us at the least
 and about 13 us at the longest Tari. Every pulse at 80% modulation depth or more takes the supply
 below 0.1 V. The front end therefore
-does not hold the logic's supply through a reader's data pulse, and its reset does not assert in
-such a gap either (see Open items). A tag that must keep its state needs much more storage than
-10 pF.
+does not hold the logic's supply through a reader's data pulse, and its reset holds the logic in
+reset through such a gap (see Power-on reset). A tag that must keep its state needs much more
+storage than 10 pF.
 
 .. list-table:: Fitted model at 4.5 Vpp through a 2 us gap and reader pulses
    :header-rows: 1

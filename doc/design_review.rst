@@ -216,24 +216,25 @@ on the schematic. Its findings:
        bcs), 0.816 V (ff, 85 C, wcs). fs at 85 C with wcs passives reads 0.867 V, 0.860 V at worst
        over 30 samples.
      - blocks at crossings
-     - None yet. A load current that does not follow the sheet resistance is needed, because the
-       spread over the crossings (308 mV) exceeds the window (250 mV).
-     - the crossings note; listed in signoff/pending (crossings)
+     - Mended by the reset that replaced it (Q6, S below): its trip is a threshold plus a
+       PTAT term set by a resistor ratio.
+     - rows release_ramp and hysteresis at x_ss_cold_bcs, x_ss_hot_bcs and x_ff_hot_wcs in
+       signoff/reset.toml
    * - P2
      - The reset does not assert while VDD falls through a carrier gap: at tt POR_N follows VDD
        down, and after a 0.5 us gap (VDD down to 0.5 V) it never goes below VDD/2.
      - blocks the reset's function (no locked row covers it)
-     - None yet: a fast supply-drop path, or a minimum reset pulse on recovery.
-     - listed in signoff/pending (reset_gap)
+     - Mended by the reset that replaced it (Q2).
+     - rows dip_held, dip_release and gap_held (Q2)
    * - P3
      - At ss_cold a 2 or 3 us gap takes VDD to a few mV and the reset never asserts: node b of the
        second stage keeps about 0.5 V through the gap, because its only discharge device takes
        its gate from a, which lags VDD through the 10 MOhm load. On recovery POR_N is high at
        0.82 V while IB is 1.3 nA, before the bias has restarted.
      - blocks the reset's function (no locked row covers it)
-     - Clear b while the bias start-up is armed (kick high), which needs kick as a port of the
-       bias. A larger capacitor on a alone only half helped in a trial.
-     - listed in signoff/pending (reset_gap)
+     - Mended by the reset that replaced it, which takes nothing from the bias and pulls toward
+       the reset state through resistors (Q2).
+     - rows dip_held and dip_release at bottom = 0, and gap_held
    * - P4
      - With 45 kOhm and 10 pF VDD is 0.023 V after a 2 us gap at tt, so every reader gap of a
        few us resets the logic.
@@ -276,16 +277,16 @@ open and listed here with what they need.
      - After a 2 us reader pulse at 90% depth (4.5 Vpp, extracted core) the supply comes back
        through 0.85 V with POR_N high at tt, ss_cold, ff_hot and fs_cold (findings P2 and P3).
      - blocks the reset's function
-     - Open. A reset that asserts whenever the supply falls below its falling level and holds
-       until the supply is back, with or without the bias.
-     - listed in signoff/pending (reset_gap)
+     - A new reset whose every pull toward the reset state is a resistor or is coupled to the
+       supply, and which takes nothing from the bias (reset notes).
+     - rows gap_held and gap_held_6 (whole front end, every corner); dip_held, dip_release and
+       dip_shallow (testbench dip, floors 0, 0.3, 0.6 and 0.95 V, every corner)
    * - Q3
      - EN low for 1 us with the carrier on leaves POR_N at 0.999 of VDD (tt, ss_cold), while the
        datasheet says that EN low holds POR_N low.
      - untrue text
-     - Open. POR_N follows EN within a short time, or the datasheet gives the shortest EN pulse
-       that acts, with a row on it.
-     - not yet
+     - EN pulls the reset's comparator node up directly, so POR_N follows EN within tens of ns.
+     - rows enable_assert (at most 0.2 us) and enable_release (at most 2 us), testbench enable
    * - Q4
      - At 8 and 10 Vpp the supply reaches 2.61 to 3.33 V and the pin pair 3.82 to 4.77 V: the
        limiter's VDD/5 tap drives its shunt with no gain.
@@ -302,8 +303,9 @@ open and listed here with what they need.
      - The reset's release at the crossings is 1.112 and 1.124 V (ss, bcs) and 0.816 V (ff, wcs,
        85 C) (finding P1).
      - blocks the release range at the crossings
-     - Open. A trip current that does not follow the rhigh sheet resistance.
-     - listed in signoff/pending (crossings)
+     - The trip is the threshold of an NMOS plus a PTAT term set by a resistor ratio (reset
+       notes).
+     - rows release_ramp and hysteresis at the three crossings in signoff/reset.toml
    * - Q7
      - CI took 71 to 81 min on 8 cores and 423 to 473 min of user CPU, against the 120 minutes
        in which a landing must finish, on a machine that may have fewer cores.
@@ -321,9 +323,9 @@ open and listed here with what they need.
      - The datasheet and README said that the schematic carries estimated wire loads, that EN low
        holds POR_N low, and named a 68-minute run beside an 81-minute one.
      - untrue text
-     - The README names one CI run, and the sentences on wire loads are mended. EN is open with
-       Q3.
-     - the README and the datasheet as they stand; EN not yet
+     - The README names one CI run, and the sentences on wire loads are mended. EN now does what
+       the datasheet says (Q3).
+     - the README and the datasheet as they stand; rows enable_assert and enable_release
    * - Q14
      - On a fresh clone the README's main job, ``make carrier``, stopped at once because it needs
        the extracted core.
@@ -336,3 +338,62 @@ The reviewer of the drafts for the next work added Q9 to Q13: the limiter must a
 hold 10 Vpp (Q9), the depth of the backscatter switch must be set on a matched antenna (Q10), the
 reset's dip rows must check its release too (Q11), the closed switch needs a settled run with EN and
 MOD high (Q12), and the CPU figures of the next steps must add up (Q13). They are open with Q1 to Q6.
+
+Review of the threshold-plus-PTAT reset
+---------------------------------------
+
+The plan of the new bias and reset was read, with the specification alone, before the cells were
+drawn, with runs of the reviewer's own on a netlist built from the plan. The plan then had the
+comparator load in five 245 um bars, a 0.5/0.5 um EN switch and no pull-down NMOS or capacitors at
+the output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A dip from 2.5 V to a 0.6 V floor at 85 C with wcs resistors: POR_N is still at 99% (ff)
+       and 28% (sf) of VDD at 0.85 V, because node b, high before the dip, falls only through
+       rb.
+     - blocks a case outside the configured corners
+     - Open. At the configured corners the same dips hold POR_N below 2% of VDD. An NMOS diode
+       from b to a helped in one trial but moved the release.
+     - listed in signoff/pending (dip_wcs_hot)
+   * - S2
+     - EN low for 1 us does nothing at tt, ff_hot and sf_hot: the 0.5/0.5 um switch can't pull c
+       up against xm3. Where it works, rd alone takes 0.38 us to pull POR_N down.
+     - blocks a row
+     - xen is 3/0.5 um, and xon pulls POR_N down beside rd.
+     - rows enable_assert and enable_release
+   * - S3
+     - The return after a long gap at ff with wcs resistors, 85 C: POR_N at 49% of VDD at 0.85 V,
+       because c lags VDD through r3.
+     - blocks a row
+     - xcc couples c to VDD and xcp holds POR_N to VSS on the edge, r3 is three shorter bars and
+       rd four. The gap from 2.5 V with wcs resistors at 85 C still reads 8 to 18% (open, with S1).
+     - rows gap_held and gap_held_6; dip_held at bottom = 0
+   * - S4
+     - The falling level at ss, -40 C, bcs resistors is 0.911 V, about 60 mV under a supply held
+       at 1.0 V once mismatch is added.
+     - costs margin
+     - The falling level is a row at every corner over mismatch, and the crossings' falling levels
+       are in the reset notes.
+     - rows por_fall and por_fall_mc
+   * - S5
+     - After a dip the reset releases 0.4 to 1.4 us after the supply returns, while the bias takes
+       3.4 to 7.6 us to settle.
+     - costs margin
+     - Stated in the datasheet: IB is not settled for up to 8 us after POR_N rises.
+     - the datasheet's reset section
+
+Findings of the review of the verification-cost landing that later work takes, open here: Q1 (pin
+clamps and HBM), Q4 and Q9 and Q19 (the limiter near the reader), Q5, Q10, Q12, Q16, Q17 and Q18
+(the backscatter switch and the matched antenna), Q15 (the CPU ceiling of each of those steps) and
+the HBM rows' bound on the share of a zap through the bridge's channels. The falling level at most
+0.95 V, from the same review, is the pair of rows por_fall and por_fall_mc.
+

@@ -5,7 +5,7 @@ The bias is a MOS-only beta multiplier. A weak-inversion pair (``xma``, and ``xm
 wider) puts a PTAT voltage of about Ut ln 8 (59 mV at 27 C) on the net ``deg``. A triode
 sg13_hv_nmos (``xmr``) stands in for the resistor there. A PMOS mirror closes the loop and sources
 the same current into a diode (``xmd``) that gives the triode device its gate voltage. The output
-``xmpo`` sources a copy of the loop current into the reset through IB.
+``xmpo`` sources a copy of the loop current to the logic through IB.
 
 The triode device needs its own gate diode. With its gate on ``ga``, the pair and the triode device
 share one gate and the loop equations hold at any current, so the loop has no operating point at
@@ -16,10 +16,10 @@ device would carry 2(1 - 1/8) = 1.75 times the diode's current at the pair's vol
 always leaves the zero-current region once the start-up has pushed it, even with the mismatch of
 a few mV that the small units have.
 
-We no longer ask the bias for an accurate current. The reset takes its trip from its own load
-and uses IB only to enable the detector and to bias its second stage, so a factor of two in IB
-moves the release by at most 26 mV (see the reset notes). The bias must start at every corner and
-sample, keep an operating point, and stay small enough to start within 10 us.
+The bias feeds only the logic now. The reset takes its trip and its timing from its own devices
+(see the reset notes), so the bias must start at every corner and sample, keep one operating
+point, and start within 10 us. IB leaves the front end as a port, and the testbenches load it with
+the logic's bias input, a diode-connected 1/2 um NMOS.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -29,37 +29,45 @@ sample, keep an operating point, and stay small enough to start within 10 us.
    * - VDD, VSS
      - supply
    * - EN
-     - high runs the bias. Low pulls ``pg`` to VDD and the diodes to VSS, resets the start-up and
-       leaves IB at zero
+     - high runs the bias. Low opens the footer ``xen`` under every NMOS of the loop and the
+       start-up, which leaves IB at zero
    * - IB
-     - PMOS output. The reset sinks it
+     - PMOS output, about 30 to 80 nA over the corners
 
 .. list-table:: Devices
    :header-rows: 1
 
    * - devices
-     - unit
+     - size
      - matching
    * - ``xmp1``, ``xmp2``, ``xmp3``, ``xmpo``
-     - PMOS 4 um by 4 um
-     - one row, common centroid, dummies at both ends
+     - PMOS 2/4 um
+     - one row, dummies at both ends
    * - ``xma`` (1 unit), ``xmb`` (8 units)
-     - NMOS 2 um by 2 um
-     - 3 by 3 array with ``xma`` in the middle, dummy ring
+     - NMOS 2/2 um units
+     - 3 by 3 array with ``xma`` in the middle
    * - ``xmd`` (1 unit), ``xmr`` (2 units)
-     - NMOS 0.5 um by 20 um
+     - NMOS 0.5/20 um units
      - one row ``xmr xmd xmr``, dummies at both ends
+   * - ``xen``
+     - NMOS 2/0.6 um
+     - footer
+   * - ``xs1``, ``xs2``, ``xs3``
+     - NMOS 0.5/4 um, PMOS 0.5/150 um, NMOS 16/2 um
+     - start-up
+
+The bias has 12 MOS, against 21 in the version before. The mirror is half the gate area it was,
+and the enable and the start-up take four devices where they took thirteen.
 
 Start-up
 --------
 
-At power-up ``done`` sits low on its MOS capacitor ``xcd``, so ``kick`` is high and ``xms`` pulls
-``pg`` down, which turns the whole mirror on. ``xmq`` charges ``done`` with a copy of the loop
-current. While ``kick`` is high, ``xdl`` sinks a share of the injected current from ``done``, so
-``done`` only rises once the loop carries more current than it is being given. A slow supply
-therefore can't end the start-up before the loop is able to run. Once ``done`` is high, ``kick``
-and ``xdl`` are off and nothing in the start-up conducts. The start-up is the one of the first cut,
-unchanged.
+``xs2``, a long PMOS with its gate on VSS, holds ``st`` high while the loop is off, so ``xs1``
+pulls the mirror's gate ``pg`` down and the loop starts. ``xs3`` mirrors the loop current from
+``ga`` at eight times ``xma``'s size and pulls ``st`` low once the loop runs, so the injection
+stops. ``xs2`` must lose to ``xs3`` at the highest supply: with a 100 um ``xs2`` and a 2 um
+``xs3``, ``xs1`` kept injecting at 2.5 V and IB settled at 218 nA at ff_hot, against 81 nA. Unlike
+the start-up before, this one holds no state, so it rearms by itself whenever the loop stops.
 
 Results
 -------
@@ -74,49 +82,21 @@ ramps against a reference copy started at its operating point), schematic, nomin
      - start_us
      - ib_na
    * - tt
-     - 5.29
-     - 54.8
+     - 4.68
+     - 54.5
    * - ss_cold
-     - 7.46
-     - 29.6
+     - 7.58
+     - 29.4
    * - ff_hot
-     - 4.19
-     - 81.7
+     - 3.44
+     - 81.3
    * - sf_hot
-     - 4.35
-     - 74.7
+     - 3.82
+     - 74.3
 
-The slow ramp settles before VDD reaches the corner supply at every corner. In a transient of our
-own at 1.5 V, tt, 27 C (bias and reset, schematic), the bias draws 219 nA, of which 55 nA leaves
-through IB. ``signoff sim signoff/frontend.toml iq --corner tt --schematic`` gives 1.128 uA for
-the whole front end (1.09 uA with the first cut).
-
-Over mismatch, in a transient of our own (bias and reset, supply stepped to the level below in
-2 us and run for 60 us, seeds 1 to 30, the kit's mismatch libraries at the corner, schematic),
-every sample starts:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner, supply
-     - mean IB (nA)
-     - sigma
-     - least, most (nA)
-   * - tt, 1.0 V
-     - 51.8
-     - 26%
-     - 32.5, 98.4
-   * - ss_cold, 0.9 V
-     - 24.6
-     - 23%
-     - 14.5, 40.4
-   * - ff_hot, 0.85 V
-     - 62.8
-     - 13%
-     - 47.8, 86.9
-
-The PMOS mirror in weak inversion contributes most of the spread. Larger units would narrow it
-but load ``pg`` and ``ga`` and slow the start-up, and the reset does not need it.
+The slow ramp settles before VDD reaches the corner supply at every corner. ``signoff sim
+signoff/frontend.toml iq --corner tt --schematic`` gives 2.29 uA for the whole front end, of which
+the reset's resistor branches take most (see the reset notes).
 
 Failures met
 ------------
@@ -147,6 +127,11 @@ Failures met
 * Narrow fingers. With ``xmr`` drawn as two 0.5 um fingers instead of one 1 um device, IB fell
   from 77 to 55 nA at tt and the start-up at ss_cold rose from 4.8 to 7.5 us. The fingers now
   match the diode's width, which is what layout needs, and the start-up stays under 10 us.
+* Start-up that did not rearm. The latch start-up above (``done``, ``kick``) ended once, and after a
+  supply dip to 0.3 or 0.6 V the loop could be left off with ``done`` still high. While the reset
+  took its comparator's tail from IB, it then never released again. The present start-up holds no
+  state, and the reset no longer depends on IB.
+* IB fourfold at ff_hot. A 0.5/100 um ``xs2`` outran ``xs3`` at 2.5 V (above).
 
 Attempts at the reset over mismatch
 -----------------------------------
@@ -159,10 +144,13 @@ Attempts at the reset over mismatch
    corner (57 nA at tt, 30 nA at ss_cold), but its start-up ended at about 0.63 V on the 1 ms ramp,
    before the loop could run, and the reset released at 0.65 to 0.75 V on the leftover nanoamp of
    IB. It was not installed, and a resistor in the loop is not a MOS-only bias.
-3. The present design. The bias keeps the first cut's topology at Wr/Wd = 2, which puts the diode
-   in strong inversion and leaves every sample with one operating point. The reset no longer
-   takes its trip from IB (see the reset notes). Over 30 samples at each of the four corners the
-   release stays within 0.950 to 1.026 V and the hysteresis above 106 mV.
+3. Wr/Wd = 2, which puts the diode in strong inversion and leaves every sample with one operating
+   point, with a reset whose trip came from its own rhigh load. Over 30 samples at each of the four
+   corners the release stayed within 0.950 to 1.026 V. That reset's trip followed the sheet
+   resistance, and it did not hold the logic through a supply dip (see the reset notes).
+
+The present reset takes nothing from the bias, so IB's spread over mismatch no longer reaches the
+release.
 
 Layout
 ------
@@ -234,6 +222,6 @@ Two layout failures were met on the way:
 EN as a test pin
 ----------------
 
-EN held low for 1 us or less does not show on POR_N, and 10 us low asserts POR_N about 5.7 us
-after EN falls, at tt. On every restart IB overshoots to about 2.1 uA before it settles at 55 nA.
-These figures are from runs on the schematic made for the design review (P5).
+EN low opens the bias's footer and, in the reset, pulls ``c`` up directly, so POR_N follows EN
+within tens of ns whatever the bias does (see the reset notes). IB then stops and restarts with
+EN, and takes the start-up time above to settle.

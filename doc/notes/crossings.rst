@@ -190,82 +190,105 @@ Bias and reset
      - hysteresis (mV)
      - bias start-up (us)
      - IB (nA)
+     - POR_N at 0.85 V after a dip to 0, 0.3, 0.6 V (% of VDD)
    * - tt, -40 C
-     - 0.984
-     - 120
-     - 7.16
+     - 0.936
+     - 91
+     - 6.89
      - 32
+     - 0.02, 0.01, 0.01
    * - tt, 85 C
-     - 0.950
-     - 121
-     - 4.65
+     - 0.998
+     - 185
+     - 1.35
      - 67
+     - 0.02, 0.01, 0.01
    * - ss, -40 C
-     - 1.058
-     - 138
-     - 7.33
-     - 30
+     - 0.979
+     - 79
+     - 7.58
+     - 29
+     - 0.04, 0.02, 0.02
    * - ss, 85 C
-     - 1.025
-     - 128
-     - 4.74
+     - 1.040
+     - 169
+     - 2.14
      - 63
+     - 0.03, 0.02, 0.01
    * - ff, -40 C
-     - 0.908
-     - 104
-     - 6.85
-     - 34
-   * - ff, 85 C
-     - 0.872
-     - 115
-     - 4.61
-     - 72
-   * - sf, -40 C
-     - 1.004
-     - 113
-     - 7.25
-     - 31
-   * - sf, 85 C
-     - 0.974
-     - 124
-     - 4.81
-     - 66
-   * - fs, -40 C
-     - 0.962
-     - 128
-     - 7.05
-     - 33
-   * - fs, 85 C
-     - 0.925
-     - 120
-     - 4.76
-     - 69
-   * - ff, 85 C, wcs passives
-     - 0.816 (misses)
+     - 0.891
      - 102
-     - 4.49
-     - 72
-   * - ff, -40 C, wcs passives
-     - 0.874
-     - 104
-     - 6.82
+     - 6.45
      - 34
+     - 0.01, 0.01, 0.02
+   * - ff, 85 C
+     - 0.954
+     - 199
+     - 1.04
+     - 72
+     - 0.01, 0.01, 0.01
+   * - sf, -40 C
+     - 0.957
+     - 92
+     - 6.79
+     - 31
+     - 0.03, 0.02, 0.02
+   * - sf, 85 C
+     - 1.019
+     - 188
+     - 1.37
+     - 65
+     - 0.02, 0.02, 0.01
+   * - fs, -40 C
+     - 0.913
+     - 89
+     - 6.99
+     - 33
+     - 0.01, 0.01, 0.01
+   * - fs, 85 C
+     - 0.976
+     - 182
+     - 1.34
+     - 69
+     - 0.02, 0.01, 0.01
+   * - ff, 85 C, wcs passives
+     - 0.930
+     - 198
+     - 1.04
+     - 72
+     - 0.01, 0.01, 0.07
+   * - ff, -40 C, wcs passives
+     - 0.875
+     - 102
+     - 6.45
+     - 34
+     - 0.01, 0.01, 14.7 (misses)
    * - ss, -40 C, bcs passives
-     - 1.112 (misses)
-     - 138
-     - 7.34
-     - 30
+     - 1.004
+     - 79
+     - 7.58
+     - 29
+     - 0.03, 0.02, 0.01
    * - ss, 85 C, bcs passives
-     - 1.124 (misses)
-     - 156
-     - 4.88
+     - 1.077
+     - 172
+     - 2.14
      - 63
+     - 0.02, 0.02, 0.01
 
-The testbenches are por (1 ms ramps to 1.2 V and back through 1 kOhm, with the bias) and bias (1 us
-and 1 ms ramps against a copy started at its operating point). The bias starts within 7.4 us at
-every crossing. The reset misses its release range at three crossings, all with the rhigh corner
-against the devices' corner. Its trip is set by the current that the rhigh load passes, so slow
-devices with bcs resistors (1020 Ohm/sq) release late, at 1.112 and 1.124 V, and fast devices with
-wcs resistors (1700 Ohm/sq) hot release early, at 0.816 V. The corners of the limits pair slow
-devices with wcs passives and fast ones with bcs, where the two effects cancel. These three cases
-stand in signoff/pending until a trip that does not follow the resistor's absolute value is found.
+The testbenches are por (1 ms ramps to 1.2 V and back through 1 kOhm, with the bias), bias (1 us
+and 1 ms ramps against a copy started at its operating point) and dip (the supply falling from
+1.2 V as 10 pF into 45 kOhm would, 1 us at the floor, a 1 us return), from ``signoff sim
+signoff/crossings/crossings.toml BENCH --corner x_... --schematic`` on the present bias and reset.
+The reset's trip follows the NMOS threshold and a resistor ratio, so the crossings with the
+resistor corner against the devices' corner now release at 0.875 to 1.077 V, where the reset
+before gave 0.816 to 1.124 V. The hysteresis stays at 79 mV or more and the falling level at
+0.925 V or less. Over 30 mismatch samples at each crossing, which the specification does not ask
+for, the release spans 0.856 to 1.108 V, with one sample of 420 over 1.1 V (ss, 85 C, bcs), and the
+falling level stays at or below 0.933 V. The bias starts within 7.6 us everywhere.
+
+One case misses. After 1 us at a 0.6 V floor with fast devices and wcs resistors at -40 C, POR_N
+stood at 14.7% of VDD where the supply passed 0.85 V on its return. The floor lies only 0.17 V below
+the falling level there, and the comparator's nodes, which swing through MOhm resistors, have not
+settled by the end of the floor. It stands in signoff/pending with the dips from 2.5 V with wcs
+resistors at 85 C (reset notes).
