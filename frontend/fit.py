@@ -29,7 +29,7 @@ def limiter_current(params, supply):
 
 def quiescent_current(params, supply):
     start = 1 / (1 + np.exp((params["v_bias"] - supply) / params["slope_bias"]))
-    return params["i_bias"] * start + params["g_leak"] * supply
+    return (params["i_bias"] + params["g_bias"] * supply) * start + params["g_leak"] * supply
 
 
 def net_current(params, amplitude, supply, load):
@@ -96,7 +96,7 @@ def least_squares(residual, start, iterations=500):
 
 BRIDGE = ("voc_offset", "voc_gain", "g_offset", "g_gain", "knee")
 LIMITER = ("r_divider", "i_shunt", "v_shunt", "slope_shunt")
-QUIESCENT = ("i_bias", "v_bias", "slope_bias", "g_leak")
+QUIESCENT = ("i_bias", "v_bias", "slope_bias", "g_leak", "g_bias")
 
 # weighted rms residual above which a fit is refused
 WORST_RESIDUAL = 0.1
@@ -181,15 +181,17 @@ def fit_quiescent(supply, current, floor=200e-9):
     high = supply > 0.5 * supply.max()
     if high.sum() < 3:
         raise FitError("the quiescent fit needs points over half the sweep")
-    g_leak, i_bias = np.polyfit(supply[high], current[high], 1)
-    start = [max(i_bias, 1e-8), 0.7, 0.05, max(g_leak, 1e-9)]
+    slope, offset = np.polyfit(supply[high], current[high], 1)
+    start = [max(offset, 1e-8), 0.7, 0.05, 1e-9, max(slope, 1e-9)]
     weight = 1 / (np.abs(current) + floor)
 
     def residual(p):
         return (quiescent_current(dict(zip(QUIESCENT, p)), supply) - current) * weight
 
+    # The reset's resistor branches draw a current that goes with the supply and only once it has
+    # released, so its offset may come out negative; the level and width of the step may not.
     p, rms = least_squares(residual, start)
-    _check("quiescent", rms, *p[:3])
+    _check("quiescent", rms, p[1], p[2])
     return dict(zip(QUIESCENT, p)), rms
 
 

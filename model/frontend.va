@@ -24,6 +24,7 @@ module frontend(AMP, VDD, VSS);
     parameter real v_bias = 0.9;          // V
     parameter real slope_bias = 0.05;     // V
     parameter real g_leak = 1e-8;         // S
+    parameter real g_bias = 0.0;          // S
 
     // storage capacitor C1
     parameter real c_storage = 10e-12;    // F
@@ -57,8 +58,8 @@ module frontend(AMP, VDD, VSS);
         shunt_drive = softplus((supply - v_shunt)/(2.0*slope_shunt));
         i_limiter = supply/r_divider + i_shunt*shunt_drive*shunt_drive;
 
-        // quiescent: the bias current once it starts, and leakage
-        i_q = i_bias/(1.0 + exp((v_bias - supply)/slope_bias)) + g_leak*supply;
+        // quiescent: the bias and the released reset once they start, and leakage
+        i_q = (i_bias + g_bias*supply)/(1.0 + exp((v_bias - supply)/slope_bias)) + g_leak*supply;
 
         I(VDD, VSS) <+ i_limiter + i_q - i_bridge;
         I(VDD, VSS) <+ ddt(c_storage*V(VDD, VSS));

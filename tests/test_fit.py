@@ -9,11 +9,11 @@ from frontend.waveform import RecordError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 
-# close to the tt fit of the extracted front end
+# close to the tt fit of the extracted front end (the quiescent terms from the schematic)
 KNOWN = {
     "voc_offset": -0.317, "voc_gain": 0.379, "g_offset": -3.76e-5, "g_gain": 8.35e-5, "knee": 0.0512,
     "r_divider": 3.24e6, "i_shunt": 9.5e-5, "v_shunt": 3.22, "slope_shunt": 0.158,
-    "i_bias": 2.94e-7, "v_bias": 0.787, "slope_bias": 0.0563, "g_leak": 2.77e-7,
+    "i_bias": 1.33e-7, "v_bias": 0.958, "slope_bias": 0.0639, "g_leak": 1.59e-7, "g_bias": 1.02e-6,
 }
 
 
