@@ -28,7 +28,8 @@ def limiter_current(params, supply):
 
 
 def quiescent_current(params, supply):
-    start = 1 / (1 + np.exp((params["v_bias"] - supply) / params["slope_bias"]))
+    # the logistic step of the model, written with tanh so that a steep trial step can't overflow
+    start = 0.5 * (1 + np.tanh((supply - params["v_bias"]) / (2 * params["slope_bias"])))
     return (params["i_bias"] + params["g_bias"] * supply) * start + params["g_leak"] * supply
 
 

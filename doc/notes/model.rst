@@ -20,8 +20,10 @@ rail clamp take theirs out of it:
 
 Below its knee the bridge is a conductance G into an open-circuit level V_oc, and both grow about
 linearly with the amplitude. The knee is rounded over V_k, about 50 mV. The limiter is its
-divider and the shunt NMOS in EKV form. The quiescent current is the bias turning on near
-V_bias, plus a leakage slope. C1 is the drawn 10 pF, not fitted, so the hold-up at the capacitor
+divider and the shunt NMOS in EKV form. The quiescent current is a step near V_bias, where the
+bias starts and the reset releases, whose height grows with the supply (i_bias + g_bias V_DD),
+because the reset's resistor branches draw current only once it has released, plus a leakage
+slope. C1 is the drawn 10 pF, not fitted, so the hold-up at the capacitor
 corners is off by their spread.
 
 .. list-table:: Parameters
@@ -51,6 +53,10 @@ corners is off by their spread.
    * - g_leak
      - leakage slope, S
      - 2.769e-07
+   * - g_bias
+     - slope of the step, S. Added with the present reset, so not in that fit; 1.02e-06 at tt in
+       ``signoff sim signoff/frontend.toml model_fit --schematic``
+     - 
    * - c_storage
      - C1, F (not fitted)
      - 10e-12

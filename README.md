@@ -4,16 +4,17 @@ This is the RF-to-DC power front end of a passive UHF RFID tag (915 MHz, ISO/IEC
 IHP SG13G2 PDK, built from sg13_hv devices only. A complementary bridge rectifier turns the carrier
 on the two antenna pins into the tag's supply on a 10 pF MIM capacitor. Pin clamps and an
 RC-triggered rail clamp protect the pins and the supply, a shunt limiter bounds VDD near the reader,
-and a MOS-only bias feeds a power-on reset that holds the logic in reset until VDD has passed about
-0.95 V.
+a MOS-only bias gives the logic a reference current, and a power-on reset holds the logic in reset
+until VDD has passed about 1 V and again whenever VDD falls below about 0.85 V, as it does in every
+reader pulse.
 
 ```
  antenna EMF, floating, 100 Ohm in each lead, 0.1 pF of pad on each pin
    RF1 ──┬─[pinclamp]─┐   ┌────────── bridge ───────────┐
          │            ├───┤ MN1 MN2 gates cross-connected ├── VDD ──┬──────────┬─────────┬────────> VDD (logic)
    RF2 ──┴─[pinclamp]─┘   │ MP1 MP2 diode-connected     │         │          │         │
-                          │ C1 2 x 5 pF cap_cmim        │    [railclamp] [limiter] [bias]─IB─>[por]──> POR_N
-                          └─────────────────────────────┘                        EN ─^
+                          │ C1 2 x 5 pF cap_cmim        │    [railclamp] [limiter] [bias]──> IB
+                          └─────────────────────────────┘                     EN ─┴─>[por]──> POR_N
    VSS ───────────────────────────────────────────────────────────────────────────────────────────
 ```
 
@@ -29,8 +30,9 @@ rather than two.
 | RF1, RF2 | analog | antenna pins |
 | VDD | supply out | rectified supply, 10 pF on chip |
 | VSS | ground | ground and substrate |
-| EN | input | enables the bias and the reset; tied to VDD in use, low holds POR_N low |
+| EN | input | enables the bias and the reset; tied to VDD in use, low pulls POR_N low within 20 ns |
 | POR_N | output | low while the logic must stay in reset |
+| IB | current out | reference current for the logic, about 30 to 80 nA |
 
 ## Results
 
