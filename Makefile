@@ -46,7 +46,7 @@ extract: layout
 CROSSINGS := signoff/crossings/crossings.toml
 crossings:
 	corners=$$(sed -n 's/^name = "\(x_[^"]*\)"/\1/p' $(CROSSINGS) | paste -sd,); status=0; \
-	for bench in bridge_supply pinclamp_forward clamp knee por bias; do \
+	for bench in bridge_supply pinclamp_forward clamp knee por dip bias; do \
 	  signoff sim $(CROSSINGS) $$bench --corner $$corners --out build/crossings/$$bench || status=1; \
 	done; exit $$status
 
