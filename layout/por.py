@@ -1,4 +1,5 @@
-# Power-on reset: the resistor bars in one stack at the bottom, the detector rows above them
+# Power-on reset: the resistor bars in one stack at the bottom, the detector rows above them and
+# the MIM capacitors over the channel
 from bias import DROP, RAIL, WELL_SPACE, Rows, height
 from common import Canvas, filled_stack
 
@@ -7,24 +8,22 @@ from common import Canvas, filled_stack
 # apart, the least that five bars each allow. A shorter bar keeps its right end in line. The
 # bottom dummy is tied to VDD, where its neighbours start, so it needs no riser of its own.
 STACK = [
-    ("dummy", "VDD", "VDD", 245),
-    ("xra1", "ra1", "VDD", 245),
-    ("xrb1", "rb1", "VDD", 245),
-    ("xrb2", "rb1", "rb2", 245),
-    ("xra2", "ra1", "ra2", 245),
-    ("xra3", "ra3", "ra2", 245),
-    ("xrb3", "rb3", "rb2", 245),
-    ("xrb4", "rb3", "rb4", 245),
-    ("xra4", "ra3", "ra4", 245),
-    ("xra5", "a", "ra4", 245),
-    ("xrb5", "b", "rb4", 245),
+    ("dummy", "VDD", "VDD", 225),
+    ("xra1", "ra1", "VDD", 225),
+    ("xrb1", "rb1", "VDD", 225),
+    ("xrb2", "rb1", "rb2", 225),
+    ("xra2", "ra1", "ra2", 225),
+    ("xra3", "ra3", "ra2", 225),
+    ("xrb3", "rb3", "rb2", 225),
+    ("xrb4", "rb3", "rb4", 225),
+    ("xra4", "ra3", "ra4", 225),
+    ("xra5", "a", "ra4", 225),
+    ("xrb5", "b", "rb4", 225),
     ("xrc1", "s", "sc", 170),
-    ("xrc2", "VSS", "sc", 150),
+    ("xrc2", "VSS", "sc", 190),
     ("xr31", "r31", "VDD", 200),
     ("xr32", "r31", "r32", 200),
-    ("xr33", "r33", "r32", 200),
-    ("xr34", "r33", "r34", 200),
-    ("xr35", "c", "r34", 200),
+    ("xr33", "c", "r32", 200),
     ("xrd1", "rd1", "POR_N", 245),
     ("xrd2", "rd1", "rd2", 245),
     ("xrd3", "rd3", "rd2", 245),
@@ -68,7 +67,20 @@ PMOS = [
 
 UPPER_NMOS = [
     ("VSS", "c", "sc", dict(w="1u", l="0.6u", ng=1)),
+    ("VSS", "c", "POR_N", dict(w="1u", l="0.6u", ng=1)),
 ]
+
+
+# MIM capacitors left to right: top plate net, bottom plate net, side (um)
+CAPACITORS = [
+    ("xcc", "VDD", "c", 10.0),
+    ("xcp", "POR_N", "VSS", 6.0),
+]
+
+# the PCell's top plate stands up to 0.04 um past its MIM
+PLATE_EDGE = 0.04
+TOP_STRAP = 2.0
+TOP_SPACE = 1.7
 
 
 def levels():
@@ -140,6 +152,50 @@ def bars(canvas, rail):
     return risers
 
 
+def clear_of_drops(rows, net, x):
+    return not any(abs(x - spot) < 0.9 for other, spots in rows.reach.items() if other != net
+                   for spot, layer in spots if layer == "Metal4")
+
+
+def track_via(rows, net, x, top):
+    """Via stack from the net's Metal3 track up to metal top at x, the track drawn out to it."""
+    if not clear_of_drops(rows, net, x):
+        raise RuntimeError(f"via of {net} at x = {x} comes too close to a Metal4 drop")
+    y = rows.tracks[net]
+    rows.canvas.via("Metal3", top, x - 0.6, y - 0.2, x + 0.6, y + 0.2)
+    rows.canvas.box("Metal4", x - 0.6, y - 0.2, x + 0.6, y + 0.2)
+    rows.reach[net].append((x, "Metal4"))
+
+
+def capacitors(rows, x):
+    """The MIMs over the channel from x.
+
+    Each bottom plate takes its net from the track under it. Each top plate leaves to the right
+    on TopMetal1, straight where its net's track passes under the plate and bent otherwise, and
+    comes down to that track beside the plate."""
+    canvas = rows.canvas
+    middle = (rows.tracks["VSS"] + rows.tracks["VDD"]) / 2
+    for _, top, bottom, side in CAPACITORS:
+        low = middle - side / 2
+        if not low + 0.6 < rows.tracks[bottom] < low + side - 0.6:
+            low = rows.tracks[bottom] - side / 2
+        canvas.place(canvas.pcell("cmim", w=f"{side}u", l=f"{side}u"), x, low)
+        centre = x + side / 2
+        spots = sorted((centre + 0.25 * k for k in range(-int(side), int(side) + 1)),
+                       key=lambda spot: abs(spot - centre))
+        spot = next((spot for spot in spots if clear_of_drops(rows, bottom, spot)), centre)
+        track_via(rows, bottom, spot, "Metal5")
+
+        pad = x + side + PLATE_EDGE + TOP_SPACE + TOP_STRAP / 2
+        y = rows.tracks[top]
+        track_via(rows, top, pad, "TopMetal1")
+        half = TOP_STRAP / 2
+        strap = y if low + half < y < low + side - half else low + side / 2
+        canvas.box("TopMetal1", x + side - TOP_STRAP, strap - half, pad + half, strap + half)
+        canvas.box("TopMetal1", pad - half, min(strap, y) - half, pad + half, max(strap, y) + half)
+        x = pad + half + TOP_SPACE
+
+
 def draw():
     canvas = Canvas("por")
     base = levels()[-1] + WIDTH / 2 + 0.8
@@ -160,6 +216,7 @@ def draw():
     well_right = rows.row("pmosHV", well_left + 2.5, True, PMOS) - 1.0
     upper_left = well_right + WELL_SPACE
     upper_right = rows.row("nmosHV", upper_left + 1.5, True, UPPER_NMOS)
+    capacitors(rows, upper_right + 3.0)
     rows.finish(CELL_WIDTH, (well_left, well_right), (upper_left, upper_right - 1.0))
 
     canvas.label("Metal1", "VSS", CELL_WIDTH / 2, base + RAIL / 2)
