@@ -32,11 +32,8 @@ BRIDGE_PIN_END = BRIDGE_EDGE - 4.0
 CLAMP_X = BRIDGE_EDGE
 VDD_BUS = (86.0, 92.0)
 VSS_BUS = (95.0, 101.0)
-BUS_HALF = 118.0
-LIMITER_Y = 106.0
-UPPER_Y = 126.0
-RAILCLAMP_X = -118.0
-RIGHT_X = 4.0
+UPPER_Y = 106.0
+GAP = 5.0
 
 # clearance kept to unrelated shapes, a little over each layer's space rule
 MARGIN = {"TopMetal1": 1.7, "TopMetal2": 2.1, "TopVia1": 0.5, "TopVia2": 1.1}
@@ -67,6 +64,13 @@ class Leaf:
         self.trans = pya.ICplxTrans(1.0, 90.0 * rotation, mirror, um(x), um(y))
         self.cache = {}
         self.canvas.cell.insert(pya.CellInstArray(self.cell.cell_index(), self.trans))
+
+    def place_corner(self, left, bottom, rotation=0):
+        """One instance turned by rotation quarters, with its lower left corner at (left, bottom);
+        returns its bounding box in um."""
+        turned = self.top.dbbox().transformed(pya.DCplxTrans(1.0, 90.0 * rotation, False, 0, 0))
+        self.place(left - turned.left, bottom - turned.bottom, rotation)
+        return turned.moved(left - turned.left, bottom - turned.bottom)
 
     def shapes(self, layer):
         """Flattened shapes of one layer, in core coordinates."""
@@ -111,9 +115,10 @@ class Wiring:
     """Stacks from the leaves' ports up to TopMetal1 or TopMetal2, and straight wires there,
     each kept clear of the leaves' shapes and of what was drawn before."""
 
-    def __init__(self, canvas, leaves):
+    def __init__(self, canvas, leaves, bus):
         self.canvas = canvas
         self.leaves = leaves
+        self.bus = bus
         self.drawn = {layer: pya.Region(canvas.cell.shapes(canvas.layer(layer)))
                       for layer in STACK}
 
@@ -136,9 +141,10 @@ class Wiring:
         return net
 
     @staticmethod
-    def candidates(shape, half, inside):
-        """Centres for a square pad of the given half-width on the shape, lowest first. A narrow
-        rectangle also takes the pad centred across it when inside is False."""
+    def candidates(shape, half, inside, within=None):
+        """Centres for a square pad of the given half-width on the shape, lowest first, inside the
+        box within if given. A narrow rectangle also takes the pad centred across it when inside
+        is False."""
         step = um(0.25)
         points = set()
         for polygon in shape.each():
@@ -152,6 +158,9 @@ class Wiring:
                     axes.append({middle})
                 else:
                     axes.append(set())
+            if within is not None:
+                axes = [{x for x in axes[0] if within.left <= x <= within.right},
+                        {y for y in axes[1] if within.bottom <= y <= within.top}]
             for x in axes[0]:
                 for y in axes[1]:
                     pad = pya.Region(pya.Box(x - half, y - half, x + half, y + half))
@@ -163,11 +172,12 @@ class Wiring:
                     points.add((x, y))
         return sorted(points, key=lambda point: (point[1], point[0]))
 
-    def spot(self, leaf, text, top, path=None, span=None):
+    def spot(self, leaf, text, top, path=None, span=None, band=None, joins=None):
         """Centre and tier of the lowest clear stack on the port; path(x, y) gives the box of the
-        wire that must also be clear on top, and span the x range in um that the centre must keep
-        to. The stack starts on the highest metal that the port's net already reaches inside the
-        leaf."""
+        wire that must also be clear on top, span and band the x and y ranges in um that the
+        centre must keep to, less the stack's half-width on top, and joins a region on top that
+        the stack may land on. The stack starts on the highest metal that the port's net already
+        reaches inside the leaf."""
         metal, shape = leaf.port(text)
         net = self.rising(leaf, metal, shape, top)
         for bottom in reversed(list(net)):
@@ -175,15 +185,21 @@ class Wiring:
             for side, single in TIERS:
                 sizes = footprints(bottom, top, side, single)
                 half = um(sizes[bottom])
-                for x, y in self.candidates(shape, half, inside=not single):
-                    if span is not None and not um(span[0]) <= x <= um(span[1]):
-                        continue
+                extent = shape.bbox()
+                left, right = (um(span[0]), um(span[1])) if span else (extent.left, extent.right)
+                low, high = (extent.bottom, extent.top)
+                if band:
+                    low, high = um(band[0] + sizes[top]), um(band[1] - sizes[top])
+                within = pya.Box(left, low, right, high)
+                for x, y in self.candidates(shape, half, not single, within):
                     clear = True
                     for layer, size in sizes.items():
                         box = pya.Box(x - um(size), y - um(size), x + um(size), y + um(size))
                         others = leaf.shapes(layer) + self.drawn.get(layer, pya.Region())
                         if layer == bottom:
                             others -= shape
+                        if layer == top and joins is not None:
+                            others -= joins
                         margin = MARGIN.get(layer, 0.3)
                         if others.interacting(pya.Region(box.enlarged(um(margin), um(margin)))).count():
                             clear = False
@@ -233,11 +249,17 @@ class Wiring:
         The stack must stand over the bus's length. A leaf wider than the bus can otherwise take
         a spot past the bus's end, and its net then meets the bus only through the substrate."""
         low = um(bus[1] + MARGIN[top] + 0.1)
-        span = (-BUS_HALF + width / 2, BUS_HALF - width / 2)
+        span = (self.bus[0] + width / 2, self.bus[1] - width / 2)
         x, y, kind = self.spot(leaf, text, top,
                                lambda x, y: pya.Box(x - um(width / 2), low, x + um(width / 2), y), span)
         dbu = self.canvas.layout.dbu
         self.wire(top, x * dbu - width / 2, bus[0], x * dbu + width / 2, y * dbu + width / 2)
+        return kind
+
+    def tap(self, leaf, text, top, bus):
+        """Port up to metal top right under a horizontal bus that crosses the leaf."""
+        joins = pya.Region(pya.DBox(self.bus[0], bus[0], self.bus[1], bus[1]).to_itype(self.canvas.layout.dbu))
+        _, _, kind = self.spot(leaf, text, top, span=self.bus, band=bus, joins=joins)
         return kind
 
     def lift(self, leaf, text, top):
@@ -323,34 +345,30 @@ def draw():
         print(f"frontend: {pin} route {ohm:.3f} Ohm from the core's edge to the bridge, and "
               f"{bridge_bus():.3f} Ohm more to the middle of MP, typical")
 
-    # supply buses: VDD on TopMetal2 from the capacitors' top plates, VSS on TopMetal1 from
-    # their bottom plates
-    canvas.box("TopMetal2", -BUS_HALF, VDD_BUS[0], BUS_HALF, VDD_BUS[1])
-    canvas.box("TopMetal1", -BUS_HALF, VSS_BUS[0], BUS_HALF, VSS_BUS[1])
+    # reset turned along the left edge, GAP past RF1's route, with its resistor stack outward;
+    # rail clamp and bias stacked above the buses; limiter upright along the right edge
+    por = Leaf(canvas, "por")
+    column = por.place_corner(-EDGE - GAP - por.top.dbbox().height(), 0.0, rotation=3)
+    railclamp = Leaf(canvas, "railclamp")
+    railclamp_box = railclamp.place_corner(-EDGE, UPPER_Y)
+    bias = Leaf(canvas, "bias")
+    bias_box = bias.place_corner(-EDGE, railclamp_box.top + GAP)
+    limiter = Leaf(canvas, "limiter")
+    limiter_box = limiter.place_corner(bias_box.right + GAP, 0.0)
+    leaves = [por, railclamp, bias, limiter]
+
+    # supply buses from the reset's outer edge to the limiter's: VDD on TopMetal2 from the
+    # capacitors' top plates, VSS on TopMetal1 from their bottom plates
+    bus = (column.left, limiter_box.right)
+    canvas.box("TopMetal2", bus[0], VDD_BUS[0], bus[1], VDD_BUS[1])
+    canvas.box("TopMetal1", bus[0], VSS_BUS[0], bus[1], VSS_BUS[1])
     for side in (-1, 1):
         canvas.box("TopMetal1", side * 8.0, 80.0, side * 28.0, VDD_BUS[1])
         stack(canvas, "TopMetal1", "TopMetal2", side * 8.0, VDD_BUS[0], side * 28.0, VDD_BUS[1])
         canvas.box("Metal5", side * 38.0, 83.0, side * 58.0, VSS_BUS[1])
         stack(canvas, "Metal5", "TopMetal1", side * 38.0, VSS_BUS[0], side * 58.0, VSS_BUS[1])
 
-    # limiter on its side above the buses, rail clamp above it on the left, bias and reset on
-    # the right
-    limiter = Leaf(canvas, "limiter")
-    box = limiter.top.dbbox()
-    limiter.place(box.top - BUS_HALF + 5.0, LIMITER_Y - box.left, rotation=1)
-    railclamp = Leaf(canvas, "railclamp")
-    railclamp.place(RAILCLAMP_X, UPPER_Y)
-    upper = [limiter, railclamp]
-    y = UPPER_Y
-    for name in ("bias", "por"):
-        leaf = Leaf(canvas, name)
-        box = leaf.top.dbbox()
-        leaf.place(RIGHT_X - box.left, y - box.bottom)
-        upper.append(leaf)
-        y += box.height() + 5.0
-
-    wiring = Wiring(canvas, [bridge] + upper)
-    names = {leaf.name: leaf for leaf in upper}
+    wiring = Wiring(canvas, [bridge] + leaves, bus)
 
     def attempt(what, step):
         try:
@@ -358,21 +376,28 @@ def draw():
         except RuntimeError as error:
             raise RuntimeError(f"frontend: {what} not wired: {error}") from None
 
-    # supplies first, since their wires must run straight down to the buses
-    for leaf in upper:
-        for port, metal, bus in (("VDD", "TopMetal2", VDD_BUS), ("VSS", "TopMetal1", VSS_BUS)):
+    # supplies first, since their wires must run straight down to the buses; the reset stands
+    # across them and takes its supplies right under them
+    for port, metal, level in (("VDD", "TopMetal2", VDD_BUS), ("VSS", "TopMetal1", VSS_BUS)):
+        attempt(f"por {port} up to its bus by a", lambda: wiring.tap(por, port, metal, level))
+        for leaf in leaves[1:]:
             attempt(f"{leaf.name} {port} down to its bus by a",
-                    lambda: wiring.drop(leaf, port, metal, bus))
+                    lambda: wiring.drop(leaf, port, metal, level))
 
     # enable to both, and the three logic ports
+    lifted = {}
+
+    def lift(leaf, port):
+        lifted[port] = wiring.lift(leaf, port, "TopMetal2")
+        return "on TopMetal2"
+
+    attempt("EN lifted from the bias", lambda: lift(bias, "EN"))
     attempt("EN from the bias to the reset on", lambda: wiring.join(
-        wiring.lift(names["bias"], "EN", "TopMetal2"), wiring.lift(names["por"], "EN", "TopMetal2")))
-    for name, port in (("bias", "EN"), ("bias", "IB"), ("por", "POR_N")):
-        def label(name=name, port=port):
-            x, y = wiring.lift(names[name], port, "TopMetal2")
-            canvas.label("TopMetal2", port, x, y)
-            return "on TopMetal2"
-        attempt(f"{port} labelled", label)
+        lifted["EN"], wiring.lift(por, "EN", "TopMetal2")))
+    attempt("IB lifted from the bias", lambda: lift(bias, "IB"))
+    attempt("POR_N lifted from the reset", lambda: lift(por, "POR_N"))
+    for port, (x, y) in lifted.items():
+        canvas.label("TopMetal2", port, x, y)
 
     # ports
     canvas.label("TopMetal2", "VDD", 0, sum(VDD_BUS) / 2)

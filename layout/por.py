@@ -220,7 +220,9 @@ def draw():
     rows.finish(CELL_WIDTH, (well_left, well_right), (upper_left, upper_right - 1.0))
 
     canvas.label("Metal1", "VSS", CELL_WIDTH / 2, base + RAIL / 2)
-    canvas.label("Metal1", "VDD", well_left + 2.0, rows.rail_y + 0.5)
-    for net in ("EN", "POR_N"):
+
+    # VDD is labelled on its track, which runs the cell's length, so that a supply bus laid
+    # across the cell finds it
+    for net in ("VDD", "EN", "POR_N"):
         rows.port(net)
     return canvas
