@@ -170,9 +170,10 @@ def track_via(rows, net, x, top):
 def capacitors(rows, x):
     """The MIMs over the channel from x.
 
-    Each bottom plate takes its net from the track under it. Each top plate leaves to the right
-    on TopMetal1, straight where its net's track passes under the plate and bent otherwise, and
-    comes down to that track beside the plate."""
+    Each plate is centred on the channel, or on its bottom net's track where it is too small to
+    cover that track from there, and takes that net from the track under it. Each top plate
+    leaves to the right on TopMetal1, straight where its net's track passes under the plate and
+    bent otherwise, and comes down to that track beside the plate."""
     canvas = rows.canvas
     middle = (rows.tracks["VSS"] + rows.tracks["VDD"]) / 2
     for _, top, bottom, side in CAPACITORS:
