@@ -27,8 +27,8 @@ STACK = [
     ("xrd1", "rd1", "POR_N", 245),
     ("xrd2", "rd1", "rd2", 245),
     ("xrd3", "rd3", "rd2", 245),
-    ("xrd4", "rd3", "rd4", 245),
-    ("xrd5", "VSS", "rd4", 245),
+    ("xrd4", "rd3", "VSS", 245),
+    ("dummy", "VSS", "VSS", 245),
     ("dummy", "VSS", "VSS", 245),
 ]
 
