@@ -47,6 +47,5 @@ xcc VDD c cap_cmim w=10u l=10u
 xcp POR_N VSS cap_cmim w=6u l=6u
 xrd1 POR_N rd1 VSS rhigh w=0.5u l=245u b=0
 xrd2 rd1 rd2 VSS rhigh w=0.5u l=245u b=0
-xrd3 rd2 rd3 VSS rhigh w=0.5u l=245u b=0
-xrd4 rd3 VSS VSS rhigh w=0.5u l=245u b=0
+xrd3 rd2 VSS VSS rhigh w=0.5u l=245u b=0
 .ends por

@@ -26,8 +26,8 @@ STACK = [
     ("xr33", "c", "r32", 200),
     ("xrd1", "rd1", "POR_N", 245),
     ("xrd2", "rd1", "rd2", 245),
-    ("xrd3", "rd3", "rd2", 245),
-    ("xrd4", "rd3", "VSS", 245),
+    ("xrd3", "VSS", "rd2", 245),
+    ("dummy", "VSS", "VSS", 245),
     ("dummy", "VSS", "VSS", 245),
     ("dummy", "VSS", "VSS", 245),
 ]
@@ -45,7 +45,7 @@ LANE = 0.55
 BAR_X = 1.0
 CELL_WIDTH = BAR_X + LENGTH + HEAD + 2 * LANE + 0.15
 
-TRACKS = ["VSS", "s", "a", "b", "c", "sc", "EN", "POR_N", "VDD"]
+TRACKS = ["VSS", "POR_N", "s", "a", "b", "c", "sc", "EN", "VDD"]
 
 # (left strips, gate, right strips, size), left to right
 # xm1 stands between the two halves of xm2, xm3 beside them, with dummies at the row's ends.
