@@ -22,6 +22,12 @@ xrb5 rb4 b VSS rhigh w=0.5u l=225u b=0
 xrc1 s sc VSS rhigh w=0.5u l=170u b=0
 xrc2 sc VSS VSS rhigh w=0.5u l=190u b=0
 
+* b clamp
+* b sits near VDD less 0.3 V while the reset is released, and falls only through rb when a dip
+* takes VDD away. xcl keeps it within a threshold of a, so a dip from 2.5 V reaches the trip in
+* time. It is off near the trip.
+xcl b b a VSS sg13_hv_nmos w=0.5u l=2u ng=1
+
 * hysteresis
 * While the reset is held, c is high and xmh shorts rc2, so the PTAT current and the trip rise.
 xmh sc c VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1

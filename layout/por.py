@@ -45,10 +45,11 @@ LANE = 0.55
 BAR_X = 1.0
 CELL_WIDTH = BAR_X + LENGTH + HEAD + 2 * LANE + 0.15
 
-TRACKS = ["VSS", "POR_N", "s", "a", "b", "c", "sc", "EN", "VDD"]
+TRACKS = ["VSS", "POR_N", "a", "s", "b", "sc", "c", "EN", "VDD"]
 
 # (left strips, gate, right strips, size), left to right
-# xm1 stands between the two halves of xm2, xm3 beside them, with dummies at the row's ends.
+# xm1 stands between the two halves of xm2, xm3 and the clamp xcl beside them, with dummies at the
+# row's ends.
 UNIT = dict(w="5u", l="4u", ng=1)
 HALF = dict(w="20u", l="4u", ng=4)
 LOWER = [
@@ -57,6 +58,7 @@ LOWER = [
     ("VSS", "a", "a", UNIT),
     ("s", "a", "b", HALF),
     ("VSS", "b", "c", dict(w="4u", l="4u", ng=1)),
+    ("a", "b", "b", dict(w="0.5u", l="2u", ng=1)),
     ("VSS", "VSS", "VSS", UNIT),
 ]
 
