@@ -446,3 +446,34 @@ near the reader add about 120 CPU minutes of benches at this cost. At 361 plus 1
 would take about an hour on 8 cores and about two hours on 4, over the 120 minutes in which a
 landing must finish, so that work must first pay for its benches, and a reset with fewer
 transistors is where the CPU is.
+
+The smaller bias and reset
+--------------------------
+
+The bias and the reset now hold 20 MOS in their schematics (12 and 8) where they held 37, and 19
+rhigh segments where they held 36. After merging, the extracted core holds 47 devices where it
+held 66. Every RF testbench of the whole front end evaluates these devices on every iteration, so
+each RF run is cheaper. The carrier testbench at tt on the extracted core
+(``signoff sim signoff/frontend.toml carrier --corner tt --samples 0``, one run with a few other
+runs on the machine) took 218 s of user CPU on commit d3ae7e9 and 133 s with the new bias and
+reset, on this machine. The same run took 312 s alone on the machine of the table above.
+
+The new testbenches are short block runs on the extracted bias and reset:
+
+.. list-table:: New testbenches, extracted bias and reset, one run at tt
+   :header-rows: 1
+
+   * - testbench
+     - runs in CI
+     - CPU a run (s)
+   * - dip (11 to 17 us, four floors)
+     - 16: 4 corners, 4 floors
+     - 2.5
+   * - enable (15 us)
+     - 4
+     - 2.7
+
+The gap testbench gained a figure and no run. The trip testbench and its 4 runs at about 35 s
+each are gone with the reset's bias input, and the reset's own configuration now runs the por and
+bias testbenches at its six corners (12 runs of 4 to 7 s).
+
