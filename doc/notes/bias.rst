@@ -158,7 +158,8 @@ Layout
 The layout script (``layout/bias.py``) draws the bias in two rows around a channel of Metal3
 tracks, one track a net (``TRACKS`` in the script). The lower row stands on a substrate rail and
 holds the matched NMOS. The upper row holds the PMOS in one well under a well-tie rail and, to the
-right of the well, the enable and start-up NMOS under a substrate rail of their own. Lower-row
+right of the well, NMOS under a substrate rail of their own. The long start-up PMOS ``xs2``
+(0.5/150 um) lies over the VDD rail in the same well and sets the cell's width. Lower-row
 strips and gates come up to their tracks on Metal2, and upper-row ones come down on Metal4, so the
 drops of the two rows never meet. A strip on its row's rail runs straight to it on Metal1, and
 every other gate is taken out on a Metal1 tab to the left of its device. The script stops with an
@@ -174,9 +175,11 @@ The matched devices are placed as follows.
   the array.
 * The triode device's two 0.5/20 um fingers sit either side of the diode ``xmd`` (``xmr``,
   ``xmd``, ``xmr``), with a dummy of the same size at each end.
-* The four mirror devices are single 4/4 um fingers in the schematic, so they can't share a
-  centroid without being split. They stand in one row, ``xmp1``, ``xmp2``, ``xmp3``, ``xmpo``, with
-  the diode ``xmp2`` between the two loop branches and a dummy at each end.
+* The four mirror devices are single 2/4 um fingers in the schematic, so they can't share a
+  centroid without being split. They stand in one row with the diode ``xmp2`` among them and a
+  dummy at each end.
+* The footer ``xen``, the injector ``xs1`` and ``xs3`` join the lower row. ``xs3`` is drawn as two
+  8 um fingers so that it fits the row's height, and LVS merges them.
 
 The dummies have every terminal on their row's rail, and LVS drops them. Extraction gives each
 finger of ``xmb`` and ``xmr`` as a device of its own, which LVS merges again.
@@ -197,19 +200,17 @@ finger of ``xmb`` and ``xmr`` as a device of its own, which LVS merges again.
      - Metal3
      - their tracks
 
-The cell is 136.5 by 34.3 um (4683 um2 in signoff's area figure). ``signoff run
-signoff/reset.toml`` passes DRC, LVS (25 devices after merging, on both sides) and extraction,
-with 143 fF of wiring capacitance. The farthest N+ outside a well lies 10.8 um from a substrate
-tie (``python3 -m frontend.rules build/gds/bias.gds``). The bias has no row of its own in that
-configuration: it feeds the reset in the row ``release_ramp``, which is described in the reset
-notes.
+The cell is 158.7 by 32.1 um (5102 um2 in signoff's area figure). ``signoff run
+signoff/reset.toml --only drc,lvs`` passes DRC and LVS (12 devices and 4 ports match). The
+farthest N+ outside a well lies 10.8 um from a substrate tie (``python3 -m frontend.rules
+build/gds/bias.gds``). In signoff/reset.toml the bias has a row of its own, ``start``, from the
+bias testbench.
 
-The fault ``bias_startup_gate`` ties the gate of ``xms`` to VSS in the cell file and in the
-table ``STARTUP`` of the layout script alike, so the drawn cell still matches its schematic.
-In a copy of the project with the patch applied, ``make layout CELLS="bias por"`` built and
-``signoff run signoff/reset.toml --only drc,lvs`` passed. ``signoff run signoff/reset.toml``
-plants it and expects ``release_ramp`` to catch it: the reset never released at tt and ss_cold,
-so the row gave no value there.
+The fault ``bias_startup_gate`` ties the gate of the injector ``xs1`` to VSS in the cell file and
+in the layout script alike, so the drawn cell still matches its schematic. In a copy of the project
+with the patch applied, ``make layout CELLS="bias por"`` built and ``signoff run
+signoff/reset.toml --only drc,lvs`` passed. signoff/reset.toml expects the row ``start`` to catch
+it, and the front end's configuration the row ``bias_start``.
 
 Two layout failures were met on the way:
 

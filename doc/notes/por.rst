@@ -60,21 +60,24 @@ for the bias to restart, and a bias that never starts is caught by the bias's ow
    * - ``xrc1``, ``xrc2``
      - rhigh 0.5/170 and 0.5/190 um
      - ``rc``; ``xmh`` (1/0.6 um) shorts ``xrc2`` while the reset is held
+   * - ``xcl``
+     - NMOS 0.5/2 um, diode from ``b`` to ``a``
+     - keeps ``b`` within a threshold of ``a``, off near the trip
    * - ``xm3``, ``xr31`` to ``xr33``
      - 4/4 um, rhigh 0.5/200 um each
      - comparator and its load
    * - ``xen``
      - PMOS 3/0.5 um
      - EN. It must beat ``xm3``, which is fully on while the reset is released
-   * - ``xop``, ``xon``, ``xrd1`` to ``xrd4``
+   * - ``xop``, ``xon``, ``xrd1`` to ``xrd3``
      - PMOS 3/0.5 um, NMOS 1/0.6 um, rhigh 0.5/245 um each
      - output
    * - ``xcc``, ``xcp``
      - cap_cmim 10 by 10 um, 6 by 6 um
      - hold ``c`` to VDD and POR_N to VSS on a fast supply edge
 
-The reset has 7 MOS, 2 MIM capacitors and 19 rhigh segments, against 16 MOS and 36 segments
-before. The bias has 12 MOS, against 21, so the two hold 19 MOS where they held 37.
+The reset has 8 MOS, 2 MIM capacitors and 18 rhigh segments, against 16 MOS and 36 segments
+before. The bias has 12 MOS, against 21, so the two hold 20 MOS where they held 37.
 
 Through a supply dip
 --------------------
@@ -84,8 +87,13 @@ between 0 and 1 V, and comes back when the carrier returns, within about 1 us on
 envelope or within tens of ns where the carrier comes back at full amplitude. Below about 0.6 V
 (0.8 V at -40 C) no MOS in the reset conducts, so whatever pulls toward the reset state must
 work without them. ``r3`` pulls ``c`` to VDD and ``rd`` pulls POR_N to VSS, both resistors.
-``xon`` takes over from ``rd`` once ``c`` is up, and ``rd`` is short enough (four 245 um bars)
+``xon`` takes over from ``rd`` once ``c`` is up, and ``rd`` is short enough (three 245 um bars)
 that POR_N empties faster than the supply falls, so it reaches the floor near 0 V.
+
+A dip from a high supply is slow to reach the trip, because ``b`` sits near VDD less 0.3 V while
+the reset is released and falls only through ``rb`` once VDD has gone. ``xcl`` keeps ``b`` within
+an NMOS threshold of ``a``, so from 2.5 V it starts near 1 V rather than 2 V. Near the trip ``b``
+lies below ``a``, and ``xcl`` is off.
 
 A fast return is the hard case, because ``c`` then lags VDD through ``r3`` and its own
 capacitance, and ``xop`` would pull POR_N up before the detector has decided. ``xcc`` couples
@@ -99,7 +107,7 @@ and returns it to vdd on a 1 us ramp (``tret``). It prints POR_N as a share of V
 rises back through 0.85 V (``held_pct``), the time from the start of the return to the release
 (``release_us``) and the lowest share of VDD on POR_N from the start of the dip
 (``lowest_pct``). From ``signoff sim signoff/frontend.toml dip --corner C --at
-bottom=0,0.3,0.6,0.95 --schematic`` (schematic, nominal devices):
+bottom=0,0.3,0.6,0.95`` on the extracted bias and reset at commit 2dad81f:
 
 .. list-table::
    :header-rows: 1
@@ -109,27 +117,28 @@ bottom=0,0.3,0.6,0.95 --schematic`` (schematic, nominal devices):
      - release_us at 0, 0.3, 0.6 V
      - lowest_pct at 0.95 V
    * - tt
-     - 0.02, 0.02, 0.03
-     - 0.87, 0.89, 0.97
-     - 99.5
-   * - ss_cold
-     - 0.05, 0.03, 1.5
-     - 1.24, 1.18, 1.43
-     - 99.5
-   * - ff_hot
-     - 0.03, 0.03, 0.03
-     - 0.52, 0.57, 0.55
+     - 0.06, 0.04, 0.37
+     - 0.94, 0.95, 0.97
      - 99.3
-   * - sf_hot
-     - 0.06, 0.05, 1.3
-     - 0.61, 0.62, 0.61
+   * - ss_cold
+     - 0.27, 0.09, 3.1
+     - 1.36, 1.30, 1.45
      - 99.4
+   * - ff_hot
+     - 0.07, 0.05, 0.05
+     - 0.57, 0.61, 0.57
+     - 99.1
+   * - sf_hot
+     - 0.13, 0.08, 2.1
+     - 0.67, 0.66, 0.63
+     - 99.2
 
 The testbench ``enable`` pulls EN low for 1 us through 1 kOhm with 10 ns edges. POR_N falls
-through half of VDD 5 ns (ff_hot) to 16 ns (ss_cold) after EN and rises again 5 to 124 ns after EN
-returns (``signoff sim signoff/frontend.toml enable --schematic``). The same held-low figure on the whole front end through a 2 us carrier gap
-with an abrupt return (``gap``, 4.5 and 6 Vpp) read 1.1 and 2.8% at tt, 4.9 and 6.6% at ss_cold,
-0.5 and 1.6% at ff_hot and 1.0 and 2.8% at sf_hot (schematic).
+through half of VDD 4 ns (ff_hot) to 18 ns (ss_cold) after EN and rises again 11 to 122 ns after
+EN returns (the same command for ``enable``, extracted). On the whole extracted front end, the
+held-low figure through a 2 us carrier gap with an abrupt return (``gap``, 4.5 and 6 Vpp) read 2.4
+and 4.0% at tt, 5.0 and 6.5% at ss_cold, 1.0 and 2.5% at ff_hot and 2.1 and 3.8% at sf_hot (same
+commit).
 
 Slow ramps
 ----------
@@ -194,21 +203,55 @@ Failures met
   up with VDD through its gate and made every dip worse (23 to 48% at 0.85 V). It was dropped.
 * A narrow hysteresis section (150 um) gave 63 mV of hysteresis at ss_cold on the nominal devices
   and less over mismatch. It is 190 um now.
+* The first drawn reset, extracted, left POR_N at 16 and 20% of VDD at 0.85 V after the gap at tt
+  (4.5 and 6 Vpp), against 1 and 3% on the schematic. Its POR_N track ran beside the VDD track
+  along the whole cell, 20.7 fF between them, which pulled POR_N up on the abrupt return. POR_N's
+  track now lies beside VSS (1.2 fF to VDD).
+* The extracted core then read 12% at ss_cold, 6 Vpp: POR_N, with its wiring, still emptied about
+  as slowly as the supply. ``rd`` went from four bars to three (7.3%).
+* The extracted reset left 14% after a dip from 2.5 V to 0.6 V at sf_hot, against 1.3% on the
+  schematic. ``b`` fell slowly from 2 V through ``rb``, and the wiring coupled it by 9.7 fF to ``a``,
+  which its 0.8 pF of gates holds. Moving the tracks apart alone gave 12.6%. ``xcl`` brought it to
+  2.1%, with the release and the falling level unchanged within 1 mV.
+
+Layout
+------
+
+The layout script (``layout/por.py``) puts the resistor bars in one stack at the bottom and the
+detector rows above them, around a channel of Metal3 tracks, with the row code of the bias. The
+cell is 247.6 by 44.9 um (11113 um2 in signoff's area figure), and its 245 um bars set its length.
+In the core it stands along the left edge.
+
+* The stack holds, from the bottom, a dummy, ``ra`` and ``rb`` interleaved A B B A A B B A A B,
+  ``rc1`` and ``rc2``, ``r3``, ``rd`` and dummies. Five bars each can't share a centroid exactly,
+  and the pattern puts those of ``ra`` and ``rb`` 0.2 of a pitch apart. Where the bar length
+  changes the gap widens to 1.32 um for the salicide-block rules.
+* ``xm1`` stands between the two four-finger halves of ``xm2``, with ``xm3``, ``xcl`` and a dummy
+  at each end of the row. ``xen`` and ``xop`` sit in the well, ``xmh`` and ``xon`` beside it.
+* ``xcc`` and ``xcp`` lie over the channel, their bottom plates on a via stack down to their
+  net's track.
+* The tracks are ordered VSS, POR_N, a, s, b, sc, c, EN, VDD. POR_N lies beside VSS and a, b and
+  c are kept apart, because the wiring between them decided the dips (see Failures met).
+
+``signoff run signoff/reset.toml --only drc,lvs`` passes DRC and LVS, and ``python3 -m
+frontend.rules`` finds the farthest N+ outside a well 7.0 um from a substrate tie. The faults
+``por_hyst_phase_load`` (``xmh`` on POR_N instead of ``c``) and ``por_pulldown_resistor`` (``rd``
+left out, its bars drawn as dummies) patch the cell file and the layout script alike, and each
+built and matched LVS in a patched copy.
 
 Open points
 -----------
 
 A dip from 2.5 V at 85 C with wcs resistors, a case outside the configured corners (the fast
-corners run with bcs resistors), does not reset (runs of our own with the dip testbench, 1 us at a
-0.6 V floor, schematic): POR_N stood at 99% of VDD at 0.85 V at ff, 93% at sf and 97% at tt.
-Node ``b`` sits near 2 V before the dip and falls only through ``rb`` (about 4 MOhm hot with wcs
-resistors), so it is still above ``a`` at the end of the floor, which itself lies only 0.14 V
-below the falling level there. After a dip to 0 V the same cases stood at 8 to 18%. An NMOS
-diode from ``b`` to ``a``, which keeps ``b`` within a threshold of ``a``, brought the 0.6 V case
-to 3 to 5% in one trial, together with a tail on ``xm3``, but the tail moved the release by up to
-120 mV and left no hysteresis at tt. From 1.2 V at the crossings, a dip to 0.6 V with fast devices
-and wcs resistors at -40 C left 14.7% (crossings notes). Both are listed in signoff/pending
-(dip_wcs).
+corners run with bcs resistors), still misses after 1 us at a 0.6 V floor (runs of our own with
+the dip testbench at commit 2dad81f): POR_N stood at 42% of VDD at 0.85 V at ff, 14% at sf and at
+tt on the schematic, and 79, 35 and 34% on the extracted cell. A dip to 0 V there holds POR_N
+below 0.2%. Before ``xcl`` the 0.6 V case read 93 to 99%.
+Even from the clamped 1 V, ``b`` falls only through ``rb`` (about 4 MOhm hot with wcs resistors),
+so it is still above ``a`` at the end of the floor, which itself lies only 0.14 V below the falling
+level there. A tail on ``xm3`` gated by ``a`` with ``xcl`` brought it to 3 to
+5% in one trial, but the tail moved the release by up to 120 mV and left no hysteresis at tt. It is
+listed in signoff/pending (dip_wcs).
 
 The bias takes 3.4 to 7.6 us to settle within 10% of its current after a 1 us ramp, and the reset
 releases 0.4 to 1.4 us after a dip, so IB can still be settling when the logic leaves reset. The
