@@ -144,14 +144,15 @@ figures of CI are in the results table (rows ``por_rise``, ``por_hyst``, ``por_f
 In a reader pulse the carrier stops and VDD falls with 10 pF and the logic's load. The reset asserts
 in the fall and holds POR_N low while the supply is low, whether or not the bias runs, and releases
 once the supply is back past its release level. With the supply falling as 10 pF into 45 kOhm would
-to a floor of 0, 0.3 or 0.6 V, 1 us there and a 1 us return, POR_N stood at 1.5% of VDD at most
-where VDD passed 0.85 V on the way back, and the reset released 0.52 to 1.43 us after the return
+to a floor of 0, 0.3 or 0.6 V, 1 us there and a 1 us return, POR_N stood at 3.1% of VDD at most
+where VDD passed 0.85 V on the way back, and the reset released 0.57 to 1.45 us after the return
 began, at every corner. With a floor of 0.95 V POR_N never went below 99% of VDD (testbench
-``dip``, schematic, ``signoff sim signoff/frontend.toml dip --at bottom=0,0.3,0.6,0.95
---schematic``). On the whole front end, a 2 us carrier gap with an abrupt return left POR_N at 6.6%
-of VDD at most at 0.85 V (testbench ``gap``, schematic, 4.5 and 6 Vpp). EN low pulls POR_N below
-half of VDD within 16 ns, and POR_N rises again within 0.13 us of EN's return (testbench
-``enable``, schematic).
+``dip``, extracted bias and reset, ``signoff sim signoff/frontend.toml dip --at
+bottom=0,0.3,0.6,0.95`` at commit 2dad81f). On the whole extracted front end, a 2 us carrier gap
+with an abrupt return left POR_N at 6.5% of VDD at most at 0.85 V (testbench ``gap``, 4.5 and 6
+Vpp, same commit). EN low pulls POR_N below half of VDD within 18 ns, and POR_N rises again within
+0.13 us of EN's return (testbench ``enable``, extracted, same commit). The CI run's figures for
+these rows are in the results table.
 
 The reset releases before the bias has settled: after a dip or EN the bias takes up to 8 us to
 come within 10% of its current (row ``bias_start``), while POR_N rises within 1.5 us. Logic that
@@ -262,12 +263,12 @@ not traced either.
 .. figure:: frontend.png
    :width: 60%
 
-   The assembled core, 342 by 259 um (88,411 um2 in signoff's area figure of the CI run),
-   rendered from build/gds/frontend.gds by ``make picture`` at commit 9e6cf17.
-   The bridge sits at the bottom on the axis between RF1 and RF2, with a pin clamp on each side.
-   The two capacitors stand above it, then the supply buses and the limiter lying across. The
-   rail clamp is placed above the limiter on the left, and the bias with the reset above it on
-   the right. ``make plots`` leaves this picture alone.
+   The assembled core, 229.2 by 247.6 um (56,754 um2 in signoff's area figure), rendered from
+   build/gds/frontend.gds by ``make picture`` at commit 2dad81f's layout scripts. The bridge sits
+   at the bottom on the axis between RF1 and RF2, with a pin clamp on each side, and the two
+   capacitors stand above it under the supply buses. The reset stands along the left edge and the
+   limiter along the right, and the rail clamp with the bias above it fills the space over the
+   buses. ``make plots`` leaves this picture alone.
 
 Open items
 ----------
@@ -277,13 +278,10 @@ CI prints, and no release can be cut while one does. None is marked out of reach
 
 * The rail clamp has no HBM make target yet. Its testbench fires it with an HBM-like event, and it
   stays on for 0.47 to 0.59 us (row ``hbm_on``), but a standard HBM waveform has not been run.
-* A dip from 2.5 V with wcs resistors at 85 C, outside the configured corners, does not reset:
-  after 1 us at 0.6 V POR_N is still at 93 to 99% of VDD at 0.85 V, and after a dip to 0 V at 8
-  to 18% (runs of our own with the dip testbench, schematic). At the crossings, from 1.2 V, a dip
-  to 0.6 V at ff, -40 C, wcs left 14.7% (``signoff sim signoff/crossings/crossings.toml dip``,
-  schematic). The reset notes give the cause.
-* The core is 342 by 259 um against the 250 by 250 um of the plan. The reset's 200 um load bars
-  make it 220 um wide, and it stands past the supply buses.
+* A dip from 2.5 V with wcs resistors at 85 C, outside the configured corners, does not reset in
+  time: after 1 us at 0.6 V POR_N is still at 34 to 79% of VDD at 0.85 V on the extracted cell
+  (14 to 42% on the schematic), while a dip to 0 V there holds it below 0.2% (runs of our own with
+  the dip testbench at commit 2dad81f). The reset notes give the cause.
 * CI takes longer than the 30 minutes and 200 CPU minutes that it aims at: 50 min 18 s with
   361 min of user CPU on 8 cores in the last of three clean-clone runs of this version, the best
   of them. The RF testbenches on the extracted core take most of it, and more than half of each

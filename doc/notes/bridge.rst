@@ -277,27 +277,30 @@ mirrored.
    * - pinclamp x2
      - against the bridge's ring at x = -40.5 and 40.5, y 0 to 17
    * - VDD and VSS buses
-     - TopMetal2 at y 86 to 92, TopMetal1 at y 95 to 101, x -118 to 118
-   * - limiter
-     - turned on its side, y 106 to 122
+     - TopMetal2 at y 86 to 92, TopMetal1 at y 95 to 101, from the reset's outer edge to the
+       limiter's
+   * - por
+     - turned upright along the left edge, x -111.9 to -67, y 0 to 247.6
    * - railclamp
-     - x -118 to -8.5, y 126 to 204
-   * - bias, then por above it
-     - from x 4 and y 126 up, 5 um apart, each at the size it is built
+     - x -62 to 47.6, y 106 to 184
+   * - bias
+     - x -62 to 96.7, y 189 to 221
+   * - limiter
+     - upright along the right edge, x 101.7 to 117.3, y 0 to 220.5
 
-The core comes to 342 by 259 um (88,400 um2, the area that ``signoff run signoff/core.toml``
-reports) with the leaves as built now, over the plan's 250 by 250 um. The reset, 220 um wide because
-of its 200 um load bars, reaches 106 um past the right end of the buses, and the area above the
-divider's right half is empty. doc/frontend.png is a render of build/gds/frontend.gds by
+The core comes to 229.2 by 247.6 um (56,754 um2, the area that ``signoff run
+signoff/core.toml`` reports), within the plan's 250 by 250 um. The reset's 245 um bars run along
+the core's height, and the supply buses cross over them; the reset reaches each bus by a via stack
+right under it. doc/frontend.png is a render of build/gds/frontend.gds by
 layout/picture.py (``make picture``). VDD reaches the TopMetal2 bus
 from the capacitors' top plates and VSS reaches the TopMetal1 bus from their bottom plates. Every
 other leaf is joined to the buses by a via stack on its labelled VDD or VSS net and a straight
 wire down, VDD on TopMetal2 and VSS on TopMetal1. The script follows the port's net up through
 the leaf's own cuts and starts the stack on the highest metal it reaches. It takes the lowest spot
 where a stack of 3 or 2 um fits clear of the leaf's other shapes, and falls back to one cut a
-level on a narrow rail. The IB ports of bias and por are lifted to TopMetal2 and joined by two
-straight legs, on TopMetal2 or TopMetal1, and EN and POR_N are lifted to TopMetal2 and labelled
-there. The supplies are wired first, because their wires must run straight down to the buses. A port
+level on a narrow rail. The EN ports of bias and por are lifted to TopMetal2 and joined by two
+straight legs, on TopMetal2 or TopMetal1, and EN, IB and POR_N are lifted to TopMetal2 and
+labelled there. The supplies are wired first, because their wires must run straight down to the buses. A port
 that can't be wired is printed and left open, so that the other cells still build and the core's
 LVS names it.
 
