@@ -361,9 +361,10 @@ the output.
        and 28% (sf) of VDD at 0.85 V, because node b, high before the dip, falls only through
        rb.
      - blocks a case outside the configured corners
-     - Open. At the configured corners the same dips hold POR_N below 2% of VDD. An NMOS diode
-       from b to a helped in one trial but moved the release.
-     - listed in signoff/pending (dip_wcs_hot)
+     - In part. The same case on the extracted cell at sf_hot (bcs resistors) read 14%, and an
+       NMOS diode xcl from b to a, which keeps b within a threshold of a, brought it to 2.1%.
+       With wcs resistors at 85 C from 2.5 V it still reads 34 to 79% (extracted).
+     - row dip_held at every corner; the wcs case listed in signoff/pending (dip_wcs)
    * - S2
      - EN low for 1 us does nothing at tt, ff_hot and sf_hot: the 0.5/0.5 um switch can't pull c
        up against xm3. Where it works, rd alone takes 0.38 us to pull POR_N down.
@@ -374,8 +375,9 @@ the output.
      - The return after a long gap at ff with wcs resistors, 85 C: POR_N at 49% of VDD at 0.85 V,
        because c lags VDD through r3.
      - blocks a row
-     - xcc couples c to VDD and xcp holds POR_N to VSS on the edge, r3 is three shorter bars and
-       rd four. The gap from 2.5 V with wcs resistors at 85 C still reads 8 to 18% (open, with S1).
+     - xcc couples c to VDD and xcp holds POR_N to VSS on the edge, r3 and rd are three bars
+       each, and POR_N's track lies beside VSS. A dip to 0 V from 2.5 V with wcs resistors at
+       85 C now holds POR_N below 0.2%.
      - rows gap_held and gap_held_6; dip_held at bottom = 0
    * - S4
      - The falling level at ss, -40 C, bcs resistors is 0.911 V, about 60 mV under a supply held
