@@ -219,11 +219,13 @@ def summarize(row, values):
         counts = {corner: sum(value["corner"] == corner for value in values) for corner in corners}
         runs = "; ".join(f"{count} samples at {corner}" for corner, count in counts.items())
         return min(numbers), None, max(numbers), runs
-    typical = [value["value"] for value in values if value["corner"] == "tt"]
-    if len(typical) > 1:
-        raise ResultsError(f"row {row['name']}: {len(typical)} values at tt")
-    runs = ", ".join(corners)
+    typical = [value for value in values if value["corner"] == "tt"]
     settings = sorted({value["at"] for value in values if value["at"]})
+    if len(typical) > 1 and len({value["at"] for value in typical}) < len(typical):
+        raise ResultsError(f"row {row['name']}: {len(typical)} values at tt")
+    # a row run at several settings has no one typical value; its least and most cover them all
+    typical = [value["value"] for value in typical] if len(typical) == 1 else []
+    runs = ", ".join(corners)
     if settings:
         runs += ", at " + " and ".join(settings)
     return min(numbers), (typical[0] if typical else None), max(numbers), runs

@@ -47,6 +47,28 @@ def test_samples_give_least_and_most_only(project):
     assert row["runs"] == "3 samples at ff_hot"
 
 
+def test_several_settings_give_least_and_most_only(project):
+    """A row run at several settings has no one typical value, whichever order they come in."""
+    toml = project / "signoff" / "demo.toml"
+    toml.write_text(toml.read_text().replace('at = {vpp = "6"}', 'at = {vpp = ["6", "8"]}'))
+    with values_file(project).open("a") as handle:
+        handle.write("gap_clamp_6,tt vpp=8,0.091,V,configured\n")
+        handle.write("gap_clamp_6,ss_cold vpp=8,0.065,V,configured\n")
+
+    row = table(project)["gap_clamp_6"]
+
+    assert (row["least"], row["typical"], row["most"]) == (0.065, None, 0.091)
+    assert row["runs"] == "tt, ss_cold, ff_hot, at vpp=6 and vpp=8"
+
+
+def test_same_setting_twice_at_tt_fails(project):
+    with values_file(project).open("a") as handle:
+        handle.write("gap_clamp_6,tt vpp=6,0.080,V,configured\n")
+
+    with pytest.raises(ResultsError, match="2 values at tt"):
+        table(project)
+
+
 def test_order_of_lines_does_not_matter(project):
     path = values_file(project)
     lines = path.read_text().splitlines()
