@@ -20,7 +20,7 @@ xrb3 rb2 rb3 VSS rhigh w=0.5u l=225u b=0
 xrb4 rb3 rb4 VSS rhigh w=0.5u l=225u b=0
 xrb5 rb4 b VSS rhigh w=0.5u l=225u b=0
 xrc1 s sc VSS rhigh w=0.5u l=170u b=0
-xrc2 sc VSS VSS rhigh w=0.5u l=190u b=0
+xrc2 sc VSS VSS rhigh w=0.5u l=245u b=0
 
 * b clamp
 * b sits near VDD less 0.3 V while the reset is released, and falls only through rb when a dip
