@@ -134,21 +134,22 @@ IP yet.
 Power-on reset
 --------------
 
-The reset releases on a rising supply at 0.94 to 1.05 V and asserts again on a falling supply at
-0.77 to 0.89 V, with 68 to 230 mV of hysteresis, over the four corners and 30 mismatch samples at
-each (1 ms ramps, ``signoff sim signoff/frontend.toml por --samples 30 --schematic``). The
-hysteresis grows with temperature, 80 mV at ss_cold and 210 mV at ff_hot on the nominal devices.
-A supply held at 1.0 V, as a backscatter reply can leave it, resets nothing. The extracted
-figures of CI are in the results table (rows ``por_rise``, ``por_hyst``, ``por_fall``).
+The reset releases on a rising supply at 0.93 to 1.05 V and asserts again on a falling supply at
+0.75 to 0.87 V, with 70 to 259 mV of hysteresis, over the four corners and 30 mismatch samples at
+each (1 ms ramps, ``signoff sim signoff/frontend.toml por --samples 30`` on the extracted bias and
+reset at commit dc55e26). The hysteresis grows with temperature, 98 mV at ss_cold and 238 mV at
+ff_hot on the nominal devices. A supply held at 1.0 V, as a backscatter reply can leave it, resets
+nothing. The CI run's figures are in the results table (rows ``por_rise``, ``por_hyst``,
+``por_fall`` and their mismatch rows).
 
 In a reader pulse the carrier stops and VDD falls with 10 pF and the logic's load. The reset asserts
 in the fall and holds POR_N low while the supply is low, whether or not the bias runs, and releases
 once the supply is back past its release level. With the supply falling as 10 pF into 45 kOhm would
-to a floor of 0, 0.3 or 0.6 V, 1 us there and a 1 us return, POR_N stood at 3.1% of VDD at most
-where VDD passed 0.85 V on the way back, and the reset released 0.57 to 1.45 us after the return
+to a floor of 0, 0.3 or 0.6 V, 1 us there and a 1 us return, POR_N stood at 6.1% of VDD at most
+where VDD passed 0.85 V on the way back, and the reset released 0.56 to 1.40 us after the return
 began, at every corner. With a floor of 0.95 V POR_N never went below 99% of VDD (testbench
 ``dip``, extracted bias and reset, ``signoff sim signoff/frontend.toml dip --at
-bottom=0,0.3,0.6,0.95`` at commit 2dad81f). On the whole extracted front end, a 2 us carrier gap
+bottom=0,0.3,0.6,0.95`` at commit dc55e26). On the whole extracted front end, a 2 us carrier gap
 with an abrupt return left POR_N at 6.5% of VDD at most at 0.85 V (testbench ``gap``, 4.5 and 6
 Vpp, same commit). EN low pulls POR_N below half of VDD within 18 ns, and POR_N rises again within
 0.13 us of EN's return (testbench ``enable``, extracted, same commit). The CI run's figures for
@@ -264,7 +265,7 @@ not traced either.
    :width: 60%
 
    The assembled core, 229.2 by 247.6 um (56,754 um2 in signoff's area figure), rendered from
-   build/gds/frontend.gds by ``make picture`` at commit 2dad81f's layout scripts. The bridge sits
+   build/gds/frontend.gds by ``make picture`` at commit dc55e26. The bridge sits
    at the bottom on the axis between RF1 and RF2, with a pin clamp on each side, and the two
    capacitors stand above it under the supply buses. The reset stands along the left edge and the
    limiter along the right, and the rail clamp with the bias above it fills the space over the
@@ -279,9 +280,9 @@ CI prints, and no release can be cut while one does. None is marked out of reach
 * The rail clamp has no HBM make target yet. Its testbench fires it with an HBM-like event, and it
   stays on for 0.47 to 0.59 us (row ``hbm_on``), but a standard HBM waveform has not been run.
 * A dip from 2.5 V with wcs resistors at 85 C, outside the configured corners, does not reset in
-  time: after 1 us at 0.6 V POR_N is still at 34 to 79% of VDD at 0.85 V on the extracted cell
-  (14 to 42% on the schematic), while a dip to 0 V there holds it below 0.2% (runs of our own with
-  the dip testbench at commit 2dad81f). The reset notes give the cause.
+  time: after 1 us at 0.6 V POR_N is still at 44 to 95% of VDD at 0.85 V on the extracted cell
+  (21 to 67% on the schematic), while a dip to 0 V there holds it below 0.2% (runs of our own with
+  the dip testbench at commit dc55e26). The reset notes give the cause.
 * CI takes longer than the 30 minutes and 200 CPU minutes that it aims at: 50 min 18 s with
   361 min of user CPU on 8 cores in the last of three clean-clone runs of this version, the best
   of them. The RF testbenches on the extracted core take most of it, and more than half of each

@@ -193,85 +193,85 @@ Bias and reset
      - POR_N at 0.85 V after a dip to 0, 0.3, 0.6 V (% of VDD)
    * - tt, -40 C
      - 0.936
-     - 91
+     - 110
      - 6.89
      - 32
-     - 0.02, 0.01, 0.01
+     - 0.02, 0.01, 0.02
    * - tt, 85 C
-     - 0.998
-     - 185
+     - 0.997
+     - 212
      - 1.35
      - 67
      - 0.02, 0.01, 0.01
    * - ss, -40 C
-     - 0.979
-     - 79
+     - 0.978
+     - 98
      - 7.58
      - 29
-     - 0.04, 0.02, 0.02
+     - 0.03, 0.02, 0.02
    * - ss, 85 C
-     - 1.040
-     - 169
+     - 1.038
+     - 196
      - 2.14
      - 63
      - 0.03, 0.02, 0.01
    * - ff, -40 C
-     - 0.891
-     - 102
+     - 0.890
+     - 120
      - 6.45
      - 34
-     - 0.01, 0.01, 0.02
+     - 0.01, 0.01, 0.03
    * - ff, 85 C
-     - 0.954
-     - 199
+     - 0.953
+     - 227
      - 1.04
      - 72
-     - 0.01, 0.01, 0.01
+     - 0.01, 0.01, 0.02
    * - sf, -40 C
      - 0.957
-     - 92
+     - 111
      - 6.79
      - 31
-     - 0.03, 0.02, 0.02
+     - 0.02, 0.01, 0.02
    * - sf, 85 C
-     - 1.019
-     - 188
+     - 1.018
+     - 215
      - 1.37
      - 65
      - 0.02, 0.02, 0.01
    * - fs, -40 C
      - 0.913
-     - 89
+     - 108
      - 6.99
      - 33
-     - 0.01, 0.01, 0.01
+     - 0.01, 0.01, 0.02
    * - fs, 85 C
-     - 0.976
-     - 182
+     - 0.975
+     - 209
      - 1.34
      - 69
      - 0.02, 0.01, 0.01
    * - ff, 85 C, wcs passives
-     - 0.930
-     - 198
+     - 0.929
+     - 225
      - 1.04
      - 72
-     - 0.01, 0.01, 0.07
+     - 0.01, 0.01, 6.0
    * - ff, -40 C, wcs passives
      - 0.875
-     - 102
+     - 120
      - 6.45
      - 34
-     - 0.01, 0.01, 14.7 (misses)
+     - 0.01, 0.01, 9.4
    * - ss, -40 C, bcs passives
      - 1.004
-     - 79
+     - 99
      - 7.58
      - 29
      - 0.03, 0.02, 0.01
    * - ss, 85 C, bcs passives
-     - 1.077
-     - 172
+     - 1.076
+     - 200
      - 2.14
      - 63
      - 0.02, 0.02, 0.01
@@ -279,16 +279,20 @@ Bias and reset
 The testbenches are por (1 ms ramps to 1.2 V and back through 1 kOhm, with the bias), bias (1 us
 and 1 ms ramps against a copy started at its operating point) and dip (the supply falling from
 1.2 V as 10 pF into 45 kOhm would, 1 us at the floor, a 1 us return), from ``signoff sim
-signoff/crossings/crossings.toml BENCH --corner x_... --schematic`` on the present bias and reset.
-The reset's trip follows the NMOS threshold and a resistor ratio, so the crossings with the
-resistor corner against the devices' corner now release at 0.875 to 1.077 V, where the reset
-before gave 0.816 to 1.124 V. The hysteresis stays at 79 mV or more and the falling level at
-0.925 V or less. Over 30 mismatch samples at each crossing, which the specification does not ask
-for, the release spans 0.856 to 1.108 V, with one sample of 420 over 1.1 V (ss, 85 C, bcs), and the
-falling level stays at or below 0.933 V. The bias starts within 7.6 us everywhere.
+signoff/crossings/crossings.toml BENCH --corner x_... --schematic`` on the bias and reset of commit
+dc55e26. The reset's trip follows the NMOS threshold and a resistor ratio, so the crossings with
+the resistor corner against the devices' corner now release at 0.875 to 1.076 V, where the reset
+before gave 0.816 to 1.124 V. The hysteresis stays at 98 mV or more and the falling level at
+0.905 V or less. The bias starts within 7.6 us everywhere.
 
-One case misses. After 1 us at a 0.6 V floor with fast devices and wcs resistors at -40 C, POR_N
-stood at 14.7% of VDD where the supply passed 0.85 V on its return. The floor lies only 0.17 V below
-the falling level there, and the comparator's nodes, which swing through MOhm resistors, have not
-settled by the end of the floor. It stands in signoff/pending with the dips from 2.5 V with wcs
-resistors at 85 C (reset notes).
+The dips hold POR_N low at every crossing, but with fast devices and wcs resistors a floor of
+0.6 V comes close: 9.4% of VDD at -40 C and 6.0% at 85 C, against 10%. The floor lies 0.15 to
+0.10 V under the falling level there, and the comparator's nodes, which swing through MOhm
+resistors, have barely settled by the end of the floor. With the 190 um hysteresis section of
+commit 2dad81f the same cases read 7.0% and 0.05%. A dip from 2.5 V with wcs resistors at 85 C
+misses (reset notes, signoff/pending dip_wcs).
+
+An earlier version of this reset, with a 190 um hysteresis section, four bars in its output
+resistor and no clamp on b, was also held over 30 mismatch samples at each crossing, which the
+specification does not ask for: the release spanned 0.856 to 1.108 V, with one sample of 420 over
+1.1 V (ss, 85 C, bcs). The present version was not.

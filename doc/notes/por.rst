@@ -13,11 +13,11 @@ currents cross where ``xm2`` drops n Ut ln 8 across ``rc``, which is a PTAT curr
    V_{DD} = V_{GS1}(I_x) + \frac{r_a}{r_c}\, n U_T \ln 8 .
 
 The first term falls by about 1.2 mV/K and the second rises with absolute temperature. With
-``ra``/``rc`` about 6.6 (rising) the two nearly cancel. The resistors enter as a ratio, so the
+``ra``/``rc`` about 6.6 while the reset is held the two nearly cancel. The resistors enter as a ratio, so the
 sheet resistance moves the trip only through the log of ``Ix`` in ``VGS1``, and the trip follows
 the NMOS threshold alone. That is what keeps the crossings in range: the slow devices with bcs
-resistors and the fast ones with wcs resistors now release at 1.004 to 1.077 V and at 0.875 to
-0.930 V, where the earlier detector, whose load current followed the sheet, gave 1.112 to 1.124 V
+resistors and the fast ones with wcs resistors now release at 1.004 to 1.076 V and at 0.875 to
+0.929 V, where the earlier detector, whose load current followed the sheet, gave 1.112 to 1.124 V
 and 0.816 V (schematic, crossings notes).
 
 ``xm3``, a copy of ``xm1`` with ``b`` for its gate, pulls ``c`` down once ``b`` has passed ``a``.
@@ -27,7 +27,7 @@ and ``rd``.
 
 While the reset is held, ``c`` is high and ``xmh`` shorts ``rc2``, so the PTAT current and the
 release level are higher. Once released, the whole of ``rc`` is in and the reset asserts again
-80 mV lower at ss_cold and 210 mV lower at ff_hot (schematic). The hysteresis is a share of the
+98 mV lower at ss_cold and 238 mV lower at ff_hot (extracted). The hysteresis is a share of the
 PTAT term, so it grows with temperature.
 
 .. list-table:: Ports
@@ -58,7 +58,7 @@ for the bias to restart, and a bias that never starts is caught by the bias's ow
      - rhigh 0.5/225 um each
      - ``ra`` and ``rb``, interleaved in one stack
    * - ``xrc1``, ``xrc2``
-     - rhigh 0.5/170 and 0.5/190 um
+     - rhigh 0.5/170 and 0.5/245 um
      - ``rc``; ``xmh`` (1/0.6 um) shorts ``xrc2`` while the reset is held
    * - ``xcl``
      - NMOS 0.5/2 um, diode from ``b`` to ``a``
@@ -107,7 +107,7 @@ and returns it to vdd on a 1 us ramp (``tret``). It prints POR_N as a share of V
 rises back through 0.85 V (``held_pct``), the time from the start of the return to the release
 (``release_us``) and the lowest share of VDD on POR_N from the start of the dip
 (``lowest_pct``). From ``signoff sim signoff/frontend.toml dip --corner C --at
-bottom=0,0.3,0.6,0.95`` on the extracted bias and reset at commit 2dad81f:
+bottom=0,0.3,0.6,0.95`` on the extracted bias and reset at commit dc55e26:
 
 .. list-table::
    :header-rows: 1
@@ -117,35 +117,37 @@ bottom=0,0.3,0.6,0.95`` on the extracted bias and reset at commit 2dad81f:
      - release_us at 0, 0.3, 0.6 V
      - lowest_pct at 0.95 V
    * - tt
-     - 0.06, 0.04, 0.37
-     - 0.94, 0.95, 0.97
+     - 0.06, 0.04, 2.1
+     - 0.94, 0.94, 0.94
      - 99.3
    * - ss_cold
-     - 0.27, 0.09, 3.1
-     - 1.36, 1.30, 1.45
+     - 0.27, 0.09, 3.4
+     - 1.36, 1.30, 1.40
      - 99.4
    * - ff_hot
-     - 0.07, 0.05, 0.05
-     - 0.57, 0.61, 0.57
+     - 0.07, 0.05, 0.06
+     - 0.57, 0.60, 0.56
      - 99.1
    * - sf_hot
-     - 0.13, 0.08, 2.1
-     - 0.67, 0.66, 0.63
+     - 0.13, 0.08, 6.1
+     - 0.67, 0.66, 0.62
      - 99.2
 
 The testbench ``enable`` pulls EN low for 1 us through 1 kOhm with 10 ns edges. POR_N falls
-through half of VDD 4 ns (ff_hot) to 18 ns (ss_cold) after EN and rises again 11 to 122 ns after
+through half of VDD 4 ns (ff_hot) to 18 ns (ss_cold) after EN and rises again 11 to 115 ns after
 EN returns (the same command for ``enable``, extracted). On the whole extracted front end, the
-held-low figure through a 2 us carrier gap with an abrupt return (``gap``, 4.5 and 6 Vpp) read 2.4
-and 4.0% at tt, 5.0 and 6.5% at ss_cold, 1.0 and 2.5% at ff_hot and 2.1 and 3.8% at sf_hot (same
-commit).
+held-low figure through a 2 us carrier gap with an abrupt return (``gap``, 4.5 and 6 Vpp) read 2.5
+and 4.0% at tt, 5.1 and 6.5% at ss_cold, 1.0 and 2.6% at ff_hot and 2.1 and 3.9% at sf_hot (same
+commit). The longer hysteresis section lowers the falling level, so a dip to 0.6 V comes closer to
+it: at sf_hot it read 2.1% with a 190 um section and 6.1% with the present 245 um.
 
 Slow ramps
 ----------
 
-From ``signoff sim signoff/frontend.toml por --corner C --samples 30 --schematic`` (1 ms up and
-1 ms down through 1 kOhm onto 10 pF, bias and reset together), schematic. The mismatch columns
-give the least and most of the 30 fixed-seed samples at each corner.
+From ``signoff sim signoff/frontend.toml por --corner C --samples 30`` (1 ms up and 1 ms down
+through 1 kOhm onto 10 pF, bias and reset together) on the extracted bias and reset of commit
+dc55e26. The last line gives the least and most of the 30 fixed-seed samples at each corner. The
+CI run's figures are in the datasheet's results table.
 
 .. list-table::
    :header-rows: 1
@@ -156,29 +158,29 @@ give the least and most of the 30 fixed-seed samples at each corner.
      - hyst_mv
    * - tt
      - 0.971
-     - 0.832
-     - 138
+     - 0.810
+     - 161
    * - ss_cold
      - 0.963
-     - 0.882
-     - 81
+     - 0.865
+     - 98
    * - ff_hot
-     - 0.994
-     - 0.785
-     - 208
+     - 0.993
+     - 0.755
+     - 238
    * - sf_hot
      - 1.024
-     - 0.830
-     - 194
+     - 0.802
+     - 222
    * - over 30 samples at each corner
-     - 0.942 to 1.053
-     - 0.774 to 0.889
-     - 68 to 230
+     - 0.929 to 1.046
+     - 0.746 to 0.870
+     - 70 to 259
 
-The falling level stays at or below 0.889 V, so a backscatter reply that holds the supply at
+The falling level stays at or below 0.870 V, so a backscatter reply that holds the supply at
 1.0 V resets nothing. At the crossings of the specification's ranges (``signoff sim
 signoff/crossings/crossings.toml por``, schematic, nominal devices) the release lies within 0.875
-to 1.077 V and the falling level at or below 0.925 V (crossings notes).
+to 1.076 V and the falling level at or below 0.905 V (crossings notes).
 
 Failures met
 ------------
@@ -202,7 +204,9 @@ Failures met
 * A PMOS from VDD to ``c`` with its gate on POR_N, meant to latch the reset state, coupled POR_N
   up with VDD through its gate and made every dip worse (23 to 48% at 0.85 V). It was dropped.
 * A narrow hysteresis section (150 um) gave 63 mV of hysteresis at ss_cold on the nominal devices
-  and less over mismatch. It is 190 um now.
+  and less over mismatch. At 190 um the extracted reset gave 79 mV at ss_cold and 53 mV at worst
+  over 30 samples there (CI run of 2dad81f). At 245 um, the longest bar of the stack, it gives 98
+  and 70 mV.
 * The first drawn reset, extracted, left POR_N at 16 and 20% of VDD at 0.85 V after the gap at tt
   (4.5 and 6 Vpp), against 1 and 3% on the schematic. Its POR_N track ran beside the VDD track
   along the whole cell, 20.7 fF between them, which pulled POR_N up on the abrupt return. POR_N's
@@ -244,9 +248,10 @@ Open points
 
 A dip from 2.5 V at 85 C with wcs resistors, a case outside the configured corners (the fast
 corners run with bcs resistors), still misses after 1 us at a 0.6 V floor (runs of our own with
-the dip testbench at commit 2dad81f): POR_N stood at 42% of VDD at 0.85 V at ff, 14% at sf and at
-tt on the schematic, and 79, 35 and 34% on the extracted cell. A dip to 0 V there holds POR_N
-below 0.2%. Before ``xcl`` the 0.6 V case read 93 to 99%.
+the dip testbench at commit dc55e26): POR_N stood at 67% of VDD at 0.85 V at ff and 21% at sf and
+at tt on the schematic, and 95, 44 and 44% on the extracted cell. A dip to 0 V there holds POR_N
+below 0.2%. Before ``xcl`` the 0.6 V case read 93 to 99% on the schematic, and with ``xcl`` and the
+190 um hysteresis section 14 to 42%.
 Even from the clamped 1 V, ``b`` falls only through ``rb`` (about 4 MOhm hot with wcs resistors),
 so it is still above ``a`` at the end of the floor, which itself lies only 0.14 V below the falling
 level there. A tail on ``xm3`` gated by ``a`` with ``xcl`` brought it to 3 to
