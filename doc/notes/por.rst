@@ -253,7 +253,7 @@ at tt on the schematic, and 95, 44 and 44% on the extracted cell. A dip to 0 V t
 below 0.2%. Before ``xcl`` the 0.6 V case read 93 to 99% on the schematic, and with ``xcl`` and the
 190 um hysteresis section 14 to 42%.
 Even from the clamped 1 V, ``b`` falls only through ``rb`` (about 4 MOhm hot with wcs resistors),
-so it is still above ``a`` at the end of the floor, which itself lies only 0.14 V below the falling
+so it is still above ``a`` at the end of the floor, which itself lies only 0.10 V below the falling
 level there. A tail on ``xm3`` gated by ``a`` with ``xcl`` brought it to 3 to
 5% in one trial, but the tail moved the release by up to 120 mV and left no hysteresis at tt. It is
 listed in signoff/pending (dip_wcs).
