@@ -123,9 +123,9 @@ logic, EN is tied to VDD, POR_N drives the logic's reset input and IB feeds the 
 Nothing else is needed outside the front end, because the storage capacitor is on chip.
 
 For example, with the logic taken as 45 kOhm and 4.5 Vpp on the pins at ss_cold, the supply
-crosses 1.1 V 1.20 us after the carrier starts, the reset lets go at 1.87 us with VDD at 1.224 V,
-and VDD settles at 1.236 V. The logic then gets 33.9 uW of the 116.9 uW that enters the antenna
-port (29.0%). These figures are from the CI run described under Results (carrier testbench,
+crosses 1.1 V 1.19 us after the carrier starts, the reset lets go with VDD at 1.229 V, and VDD
+settles at 1.235 V. The logic then gets 33.9 uW of the 117.3 uW that enters the antenna port
+(28.9%). These figures are from the CI run described under Results (carrier testbench,
 extracted core).
 
 The front end has no modulator. A backscatter switch across the antenna pins is not part of this
@@ -221,8 +221,8 @@ Results
 -------
 
 Every figure in the table below comes from one CI run (``.ci/run``) on a clean clone of commit
-b6124b2 with an empty HOME, which ran ``signoff run`` on each configuration in signoff/ and took
-50 min 18 s on 8 cores with 361 min of user CPU. Every row was met and every planted fault was
+dc55e26 with an empty HOME, which ran ``signoff run`` on each configuration in signoff/ and took
+19 min 11 s on 8 cores with 132 min of user CPU. Every row was met and every planted fault was
 caught. The netlist column says which netlist made a figure. "extracted" is Magic's extraction of
 the drawn cells, capacitance only, which the front end's configuration simulates with parallel
 fingers merged. "schematic" is the cells' SPICE files, which carry no wire loads. The model rows
@@ -251,15 +251,10 @@ Plots
 .. figure:: plots/reset.png
 
    POR_N and VDD on a 1 ms ramp up to 1.5 V and down again through 1 kOhm onto 10 pF, at tt, on the
-   extracted bias and reset. This run released at 0.960 V and asserted again 117.2 mV lower. It
-   is from ``signoff sim signoff/frontend.toml por --corner tt --samples 0 -j 1`` at commit
-   dd33b6e, which adds the waveform record to the testbench and leaves its figures as in the CI
-   run. ``make plots PLOTS=reset`` draws it.
-
-Below about 0.4 V of supply POR_N is not held at VSS. In the run above it reaches 0.150 V at
-0.35 V of supply, and 45% of VDD at 0.23 V. At the end of the falling ramp it dips to -0.10 V.
-Neither crosses half of the supply, the level at which the testbench reads the reset, and we have
-not traced either.
+   extracted bias and reset, from the record of the testbench por in the CI run of dc55e26. This
+   run released at 0.971 V and asserted again 161 mV lower. POR_N stays at VSS from the start of
+   the ramp, where the reset before rose to 45% of a 0.23 V supply. ``make plots BUILD=<that
+   build> PLOTS=reset`` draws it.
 
 .. figure:: frontend.png
    :width: 60%
@@ -283,13 +278,15 @@ CI prints, and no release can be cut while one does. None is marked out of reach
   time: after 1 us at 0.6 V POR_N is still at 44 to 95% of VDD at 0.85 V on the extracted cell
   (21 to 67% on the schematic), while a dip to 0 V there holds it below 0.2% (runs of our own with
   the dip testbench at commit dc55e26). The reset notes give the cause.
-* CI takes longer than the 30 minutes and 200 CPU minutes that it aims at: 50 min 18 s with
-  361 min of user CPU on 8 cores in the last of three clean-clone runs of this version, the best
-  of them. The RF testbenches on the extracted core take most of it, and more than half of each
-  of their iterations goes to the devices of the bias and the reset (see the simulation notes).
+* CI took 19 min 11 s with 132 min of user CPU on 8 cores on this machine, where the carrier
+  testbench of the version before runs 189 s alone. On the machine of the simulation notes, 312 s
+  for that run, that scales to about 32 minutes and 218 CPU minutes, over the 30 minutes and 200
+  CPU minutes that CI aims at (see the simulation notes).
 
-The two stretch rows are missed and stay printed. The efficiency at tt is 31.6% against 35%, and
-the supply at 3.5 Vpp at tt is 0.931 V against 1.0 V (CI run, extracted core).
+The two stretch rows are missed and stay printed. The efficiency at tt is 31.0% against 35%, and
+the supply at 3.5 Vpp at tt is 0.932 V against 1.0 V (CI run, extracted core). The efficiency fell
+0.6 points with the present reset, whose resistor branches draw about 1.3 uA more than the one
+before.
 
 Model
 -----

@@ -450,15 +450,17 @@ transistors is where the CPU is.
 The smaller bias and reset
 --------------------------
 
-The bias and the reset now hold 20 MOS in their schematics (12 and 8) where they held 37, and 19
+The bias and the reset now hold 20 MOS in their schematics (12 and 8) where they held 37, and 18
 rhigh segments where they held 36. After merging, the extracted core holds 47 devices where it
 held 66. Every RF testbench of the whole front end evaluates these devices on every iteration, so
-each RF run is cheaper. The carrier testbench at tt on the extracted core
-(``signoff sim signoff/frontend.toml carrier --corner tt --samples 0``, one run with a few other
-runs on the machine) took 218 s of user CPU on commit d3ae7e9 and 133 s with the new bias and
-reset, on this machine. The same run took 312 s alone on the machine of the table above.
+each RF run is cheaper. On this machine, with the machine otherwise idle, the carrier testbench at
+tt on the extracted core (``signoff sim signoff/frontend.toml carrier --corner tt --samples 0``)
+took 189 s of user CPU on commit d3ae7e9 and 130 s with the new bias and reset, 31% less. The same
+run of d3ae7e9 took 312 s on the machine of the table above, so figures of this machine scale to
+that one by about 1.65.
 
-The new testbenches are short block runs on the extracted bias and reset:
+The new testbenches are short block runs on the extracted bias and reset, and entered this budget
+before CI ran them:
 
 .. list-table:: New testbenches, extracted bias and reset, one run at tt
    :header-rows: 1
@@ -473,7 +475,87 @@ The new testbenches are short block runs on the extracted bias and reset:
      - 4
      - 2.7
 
-The gap testbench gained a figure and no run. The trip testbench and its 4 runs at about 35 s
-each are gone with the reset's bias input, and the reset's own configuration now runs the por and
-bias testbenches at its six corners (12 runs of 4 to 7 s).
+The gap testbench gained a figure and no run. The trip testbench and its 4 runs at about 35 s each
+are gone with the reset's bias input, and the reset's own configuration now runs the por and bias
+testbenches at its six corners.
 
+The table gives the runs of CI on a clean clone of commit dc55e26 (``.ci/run`` with an empty HOME
+and CI=true on 8 cores, exit 0, every configuration SIGNOFF PASS), from ``python3 -m
+frontend.budget``, beside the same testbenches in the CI run of b6124b2 above. Both columns are
+wall times from the file times of the run folders, as above, and the two runs were made on
+different machines, so the last column scales this machine's figure by 1.65.
+
+.. list-table:: Runs of CI on commit dc55e26 against b6124b2
+   :header-rows: 1
+
+   * - configuration, testbench
+     - runs
+     - s a run, mean (largest)
+     - b6124b2, s a run
+     - scaled by 1.65
+   * - frontend, overdrive
+     - 24
+     - 115 (128)
+     - 302
+     - 190
+   * - frontend, settled
+     - 24
+     - 91 (138)
+     - 231
+     - 150
+   * - frontend, model
+     - 4
+     - 294 (306)
+     - 867
+     - 485
+   * - frontend, carrier
+     - 4
+     - 162 (164)
+     - 429
+     - 267
+   * - frontend, gap
+     - 8
+     - 69 (76)
+     - 187
+     - 114
+   * - frontend, weak
+     - 1
+     - 181
+     - 589
+     - 299
+   * - frontend, por
+     - 124
+     - 5 (7)
+     - 18
+     - 8
+   * - frontend, dip and enable
+     - 20
+     - 1 (1)
+     - new
+     -
+   * - frontend, the five faults
+     - 5 builds and their runs
+     - 50 (145)
+     - 325 (largest, four faults)
+     -
+   * - schematic, share
+     - 4
+     - 127 (147)
+     - 412
+     - 210
+   * - reset, with its faults
+     - 30
+     - 112 at most (a fault's por run)
+     -
+     -
+
+The runs add up to 177 CPU minutes of wall time against 132 minutes of user CPU. CI's own line
+read 19 min 11 s and 132 min of user CPU, the same as ``/usr/bin/time``. A first clean-clone run
+on 2dad81f, with a shorter hysteresis section in the reset and otherwise the same, took 20 min 19 s
+and 142 min. Scaled to the machine of the table above, the run of dc55e26 comes to about 32 minutes
+and 218 CPU minutes, against 50 minutes and 361 CPU minutes for b6124b2 there. The aim of 30
+minutes and 200 CPU minutes is missed by a few minutes on that machine and met on this one, so
+ci_time stays in signoff/pending with these figures.
+
+The RF runs in CI fell by more than the 31% of the carrier testbench alone. Some of that is the
+scaling between the two machines, which rests on one testbench; we have not measured the rest.

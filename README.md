@@ -36,73 +36,86 @@ rather than two.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit b6124b2 with an
-empty HOME (exit 0, 50 min 18 s on 8 cores, 361 min of user CPU). Unless its line says otherwise,
-a figure is from the extracted layout: Magic's extraction of the drawn cells (capacitance only,
-parallel fingers merged), with 0.185 Ohm of pin route in series with each pin on the antenna
-fixture. The whole-front-end rows ran on the extracted core, and the reset rows on the extracted
-bias and reset, in `signoff run signoff/frontend.toml`. The specification holds the reset on the
-schematic; its rows ran here on the extracted cells instead. doc/datasheet.rst has the results
-over every row with least, typical and most.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit dc55e26 with an
+empty HOME and CI=true (exit 0, 19 min 11 s on 8 cores, 132 min of user CPU). Unless its line says
+otherwise, a figure is from the extracted layout: Magic's extraction of the drawn cells
+(capacitance only, parallel fingers merged), with 0.185 Ohm of pin route in series with each pin
+on the antenna fixture. The whole-front-end rows ran on the extracted core, and the reset rows on
+the extracted bias and reset, in `signoff run signoff/frontend.toml`. The specification holds the
+reset on the schematic; its rows ran here on the extracted cells instead. doc/datasheet.rst has the
+results over every row with least, typical and most.
 
 | figure | limit | tt | ss_cold | ff_hot | sf_hot | testbench |
 |---|---|---|---|---|---|---|
-| supply at 4.5 Vpp, reset released (V) | at least 1.2 | 1.302 | 1.236 | 1.369 | 1.354 | carrier |
-| efficiency at 4.5 Vpp (%) | at least 25 | 31.6 | 29.0 | 33.7 | 35.8 | carrier |
-| time to 1.1 V after onset (us) | at most 2 | 1.15 | 1.20 | 1.10 | 1.12 | carrier |
-| reset release after onset (us) | | 1.55 | 1.87 | 1.44 | 1.49 | carrier |
-| supply at the reset's release in onset (V), own row | at least 0.85 | 1.283 | 1.224 | 1.337 | 1.331 | carrier |
+| supply at 4.5 Vpp, reset released (V) | at least 1.2 | 1.299 | 1.235 | 1.364 | 1.350 | carrier |
+| efficiency at 4.5 Vpp (%) | at least 25 | 31.0 | 28.9 | 32.8 | 35.1 | carrier |
+| time to 1.1 V after onset (us) | at most 2 | 1.15 | 1.19 | 1.10 | 1.12 | carrier |
+| supply at the reset's release in onset (V), own row | at least 0.85 | 1.286 | 1.229 | 1.124 | 1.304 | carrier |
 | rail clamp gate peak from onset (V) | at most 0.3 | 0.0025 | 0.0029 | 0.0021 | 0.0025 | carrier |
-| rail clamp gate after a 2 us gap, 4.5 Vpp (V), own row | at most 0.3 | 0.036 | 0.034 | 0.039 | 0.036 | gap |
-| the same at 6 Vpp (V), own row | at most 0.3 | 0.071 | 0.071 | 0.072 | 0.069 | gap |
-| highest supply at 6 Vpp, onset (V) | at most 2.5 | 1.861 | 1.799 | 1.925 | 1.909 | overdrive |
+| rail clamp gate after a 2 us gap, 4.5 Vpp (V), own row | at most 0.3 | 0.036 | 0.034 | 0.038 | 0.036 | gap |
+| the same at 6 Vpp (V), own row | at most 0.3 | 0.070 | 0.070 | 0.071 | 0.069 | gap |
+| POR_N at 0.85 V after a 2 us gap, 4.5 Vpp (% of VDD), own row | at most 10 | 2.5 | 5.1 | 1.0 | 2.1 | gap |
+| the same at 6 Vpp (% of VDD), own row | at most 10 | 4.0 | 6.5 | 2.6 | 3.9 | gap |
+| highest supply at 6 Vpp, onset (V) | at most 2.5 | 1.858 | 1.798 | 1.919 | 1.905 | overdrive |
 | largest terminal pair at 6 Vpp, onset (V) | at most 3.3 | 2.885 | 2.878 | 2.888 | 2.896 | overdrive |
-| settled supply at 6 Vpp, no logic load, EN low (V), own row | at most 2.5 | 2.107 | 2.031 | 2.141 | 2.171 | settled |
-| the same, largest terminal pair (V), own row | at most 3.3 | 2.918 | 2.911 | 2.917 | 2.937 | settled |
-| reset release on a 1 ms ramp (V) | 0.85 to 1.1 | 0.960 | 1.028 | 0.971 | 0.980 | por |
-| reset hysteresis (mV) | at least 50 | 117 | 154 | 155 | 137 | por |
-| release moved by half the bias current (mV), own row | at most 30 | 3.5 | 2.3 | 25.9 | 14.2 | trip |
-| release moved by twice the bias current (mV), own row | at most 30 | 1.7 | 1.1 | 13.3 | 6.6 | trip |
-| bias start-up, worst of a 1 us and a 1 ms ramp (us) | at most 10 | 6.48 | 9.26 | 5.12 | 5.41 | bias |
+| settled supply at 6 Vpp, no logic load, EN low (V), own row | at most 2.5 | 1.930 | 1.859 | 2.016 | 2.012 | settled |
+| the same, largest terminal pair (V), own row | at most 3.3 | 2.896 | 2.888 | 2.902 | 2.910 | settled |
+| reset release on a 1 ms ramp (V) | 0.85 to 1.1 | 0.971 | 0.963 | 0.993 | 1.024 | por |
+| reset hysteresis (mV) | at least 50 | 161 | 98 | 238 | 222 | por |
+| reset falling level (V), own row | at most 0.95 | 0.810 | 0.865 | 0.755 | 0.802 | por |
+| POR_N at 0.85 V after a dip to 0, 0.3 or 0.6 V (% of VDD), own row | at most 10 | 2.1 | 3.4 | 0.07 | 6.1 | dip |
+| reset released after the dip's return began (us), own row | at most 2 | 0.94 | 1.40 | 0.60 | 0.67 | dip |
+| lowest POR_N through a dip to 0.95 V (% of VDD), own row | at least 50 | 99.3 | 99.4 | 99.1 | 99.2 | dip |
+| EN low to POR_N low (us), own row | at most 0.2 | 0.009 | 0.018 | 0.004 | 0.004 | enable |
+| EN back to POR_N high (us), own row | at most 2 | 0.028 | 0.115 | 0.011 | 0.012 | enable |
+| bias start-up, worst of a 1 us and a 1 ms ramp (us) | at most 10 | 4.91 | 8.66 | 3.15 | 4.03 | bias |
 | limiter loop phase margin (deg) | at least 45 | 180 | 180 | 180 | 180 | loop |
-| quiescent current at 1.5 V (uA) | at most 3 | 1.13 |  |  |  | iq |
-| substrate share of the rectified current at 4.5 Vpp (%), schematic, own row | at most 10 | 0.0004 | 0.00007 | 0.0010 | 0.0019 | share (signoff/schematic.toml) |
-| supply at 3.5 Vpp (V), stretch | at least 1.0 | 0.931 |  |  |  | weak |
-| efficiency at 4.5 Vpp (%), stretch | at least 35 | 31.6 |  |  |  | carrier |
+| quiescent current at 1.5 V (uA) | at most 3 | 2.44 |  |  |  | iq |
+| substrate share of the rectified current at 4.5 Vpp (%), schematic, own row | at most 10 | 0.0005 | 0.0001 | 0.0011 | 0.0021 | share (signoff/schematic.toml) |
+| supply at 3.5 Vpp (V), stretch | at least 1.0 | 0.932 |  |  |  | weak |
+| efficiency at 4.5 Vpp (%), stretch | at least 35 | 31.0 |  |  |  | carrier |
+
+The dip rows give the worst of the three floors at each corner.
 
 Over the mismatch runs (extracted, same CI run):
 
 | figure | limit | samples | least | greatest | testbench |
 |---|---|---|---|---|---|
-| highest supply at 6 Vpp, onset (V) | at most 2.5 | 20 at ff_hot | 1.924 | 1.926 | overdrive |
-| largest terminal pair at 6 Vpp, onset (V) | at most 3.3 | 20 at ff_hot | 2.888 | 2.889 | overdrive |
-| settled supply at 6 Vpp, no logic load (V), own row | at most 2.5 | 20 at sf_hot | 2.171 | 2.173 | settled |
-| the same, largest terminal pair (V), own row | at most 3.3 | 20 at sf_hot | 2.935 | 2.944 | settled |
-| reset release (V) | 0.85 to 1.1 | 30 at tt | 0.955 | 0.965 | por |
-| reset hysteresis (mV) | at least 50 | 30 at tt | 115 | 121 | por |
-| reset release (V), own row | 0.85 to 1.1 | 30 at each of ss_cold, ff_hot, sf_hot | 0.959 | 1.034 | por |
-| reset hysteresis (mV), own row | at least 50 | 30 at each of ss_cold, ff_hot, sf_hot | 134 | 172 | por |
+| highest supply at 6 Vpp, onset (V) | at most 2.5 | 20 at ff_hot | 1.918 | 1.921 | overdrive |
+| largest terminal pair at 6 Vpp, onset (V) | at most 3.3 | 20 at ff_hot | 2.887 | 2.888 | overdrive |
+| settled supply at 6 Vpp, no logic load (V), own row | at most 2.5 | 20 at sf_hot | 2.010 | 2.016 | settled |
+| the same, largest terminal pair (V), own row | at most 3.3 | 20 at sf_hot | 2.910 | 2.911 | settled |
+| reset release (V) | 0.85 to 1.1 | 30 at tt | 0.935 | 0.992 | por |
+| reset hysteresis (mV) | at least 50 | 30 at tt | 132 | 181 | por |
+| reset release (V), own row | 0.85 to 1.1 | 30 at each of ss_cold, ff_hot, sf_hot | 0.929 | 1.046 | por |
+| reset hysteresis (mV), own row | at least 50 | 30 at each of ss_cold, ff_hot, sf_hot | 70 | 259 | por |
+| reset falling level (V), own row | at most 0.95 | 30 at each of the four corners | 0.746 | 0.870 | por |
+
+In the reset's own configuration (signoff/reset.toml, same CI run) the drawn bias and reset release
+at 0.930 to 1.076 V with 97 to 238 mV of hysteresis at tt, ss_cold, ff_hot and at the crossings of
+slow devices with bcs resistors (-40 and 85 C) and of fast devices with wcs resistors (85 C), and
+the bias starts within 8.75 us there. The reset takes no current from the bias, so the rows that
+moved the bias current under it are gone.
 
 The limiter's loop gain stays below 0 dB at its 0.2 mA bias point, so its margin reads 180
 degrees, and at 6 Vpp the supply is held under 2.5 V by the bridge's own drop rather than by the
 limiter (see the limiter notes). Each drawn leaf also passed DRC, LVS and a short row of its own in
-the same CI run, at tt, ss_cold and ff_hot: the bridge alone gives 1.243 to 1.380 V into 45 kOhm
-at 4.5 Vpp, the extracted capacitances of RF1 and RF2 differ by 0.32% at most (limit 2%), and the
-figures of the pin clamps, the rail clamp, the limiter and the reset are in their configurations'
-tables under build/signoff. Every planted fault was caught: the four entries of the front end's
-configuration and the four of the bridge's, the limiter's and the reset's.
+the same CI run, at tt, ss_cold and ff_hot. The assembled core is 229.2 by 247.6 um, and the
+extracted capacitances of RF1 and RF2 differ by 0.32% at most (limit 2%). Every planted fault was
+caught: the five entries of the front end's configuration and the four of the bridge's, the
+limiter's and the reset's.
 
 The Verilog-A envelope model (model/frontend.va, see the model notes) is fitted at each corner
 from block runs on the extracted cells and compared with the whole extracted front end at 3,
 3.25, 4.5, 5.25, 5.75 and 6 Vpp, off its fit amplitudes. In the same CI run the largest
-difference was 10.5 mV at tt, 18.6 mV at ss_cold, 12.1 mV at ff_hot and 11.1 mV at sf_hot (limit
-60 mV), and the model's own supply at 4.5 Vpp into 45 kOhm was 1.309, 1.247, 1.375 and 1.361 V
-(our own row, at least 1.2 V). With the limiter's divider swapped, the fault planted on that row,
-the model's supply at 4.5 Vpp fell to 1.008, 1.060, 0.954 and 1.033 V. In `make sweeps` at commit
-bd5658f the largest difference was 20.0 mV at most at the other temperature ends.
+difference was 11.2 mV at tt, 18.6 mV at ss_cold, 13.3 mV at ff_hot and 12.0 mV at sf_hot (limit
+60 mV), and the model's own supply at 4.5 Vpp into 45 kOhm was 1.305, 1.245, 1.368 and 1.356 V
+(our own row, at least 1.2 V).
 
-CI takes about 50 minutes on 8 cores against the 30 it aims at; the simulation notes hold its
-budget. What is still open is listed with its reason in signoff/pending, which CI prints.
+CI takes about 19 minutes on 8 cores here. On the machine of the simulation notes, where the
+carrier testbench runs 1.65 times slower, that is about 32 minutes, against the 30 it aims at; the
+simulation notes hold its budget. What is still open is listed with its reason in
+signoff/pending, which CI prints.
 
 ## Getting started
 
