@@ -46,7 +46,7 @@ xen c EN VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1
 
 * output
 * rd pulls POR_N down even where a dip has left every MOS below threshold, and xon takes over
-* once c is up. Without rd, POR_N stood at 65% of VDD at 0.85 V after a dip to 0.6 V at ss_cold.
+* once c is up. Without rd, POR_N stood at 73% of VDD at 0.85 V after a dip to 0.6 V at ss_cold.
 xop POR_N c VDD VDD sg13_hv_pmos w=3u l=0.5u ng=1
 xon POR_N c VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
 xcc VDD c cap_cmim w=10u l=10u

@@ -241,7 +241,8 @@ In the core it stands along the left edge.
 frontend.rules`` finds the farthest N+ outside a well 7.0 um from a substrate tie. The faults
 ``por_hyst_phase_load`` (``xmh`` on POR_N instead of ``c``) and ``por_pulldown_resistor`` (``rd``
 left out, its bars drawn as dummies) patch the cell file and the layout script alike, and each
-built and matched LVS in a patched copy.
+built and matched LVS in a patched copy. In the CI run of dc55e26 the second left POR_N at 65 to
+73% of VDD at 0.85 V after a dip to 0.6 V at tt, ss_cold and sf_hot, where the row allows 10%.
 
 Open points
 -----------
