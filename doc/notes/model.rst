@@ -227,6 +227,14 @@ this gives the same fits to four digits at the four corners and fits the fault a
 the worst weighted residual, 0.096 at ss_cold, lies just under the 0.1 at which a fit is refused.
 A test recovers such a low knee.
 
+With the present reset the quiescent fit stopped at every corner with a scale that was not
+positive (``signoff sim signoff/frontend.toml model_fit --schematic``). The reset's resistor
+branches draw about 1.25 uA/V once it has released and nearly nothing before, so the current is
+a step whose height grows with the supply, and a fixed step plus a leakage slope could only fit it
+with a negative step. The step now carries a conductance, g_bias, and its offset may be of either
+sign. The fit leaves a weighted residual of 0.071 to 0.078 at the four corners on the schematic,
+under the 0.1 at which a fit is refused, and the CI run of dc55e26 fitted at every corner.
+
 CPU
 ---
 
