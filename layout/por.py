@@ -4,26 +4,26 @@ from bias import DROP, RAIL, WELL_SPACE, Rows, height
 from common import Canvas, filled_stack
 
 # bars bottom to top, with the nets on their left and right ends and their length
-# ra and rb alternate in pairs (A B B A A B B A A B), which puts their centroids 0.2 of a pitch
-# apart, the least that five bars each allow. A shorter bar keeps its right end in line. The
-# bottom dummy is tied to VDD, where its neighbours start, so it needs no riser of its own.
+# ra, rb and rr run in the order A B R R B A A B R, which puts the centroids of rb and rr a third
+# of a pitch either side of ra's. Each chain starts from VDD at the right end of its lowest bar,
+# beside the bottom dummy, and ends on the left. A shorter bar keeps its right end in line.
 STACK = [
     ("dummy", "VDD", "VDD", 225),
     ("xra1", "ra1", "VDD", 225),
     ("xrb1", "rb1", "VDD", 225),
+    ("xrr1", "rr1", "VDD", 225),
+    ("xrr2", "rr1", "rr2", 225),
     ("xrb2", "rb1", "rb2", 225),
     ("xra2", "ra1", "ra2", 225),
-    ("xra3", "ra3", "ra2", 225),
-    ("xrb3", "rb3", "rb2", 225),
-    ("xrb4", "rb3", "rb4", 225),
-    ("xra4", "ra3", "ra4", 225),
-    ("xra5", "a", "ra4", 225),
-    ("xrb5", "b", "rb4", 225),
-    ("xrc1", "s", "sc", 170),
-    ("xrc2", "VSS", "sc", 245),
-    ("xr31", "r31", "VDD", 200),
-    ("xr32", "r31", "r32", 200),
-    ("xr33", "c", "r32", 200),
+    ("xra3", "a", "ra2", 225),
+    ("xrb3", "b", "rb2", 225),
+    ("xrr3", "ar", "rr2", 225),
+    ("xrc1", "s", "sc", 116),
+    ("xrc2", "VSS", "sc", 132),
+    ("xr31", "VDD", "r31", 200),
+    ("xr32", "r32", "r31", 200),
+    ("xr33", "r32", "r33", 200),
+    ("xr34", "c", "r33", 200),
     ("xrd1", "rd1", "POR_N", 245),
     ("xrd2", "rd1", "rd2", 245),
     ("xrd3", "VSS", "rd2", 245),
@@ -32,9 +32,18 @@ STACK = [
     ("dummy", "VSS", "VSS", 245),
 ]
 
-# nets that rise to the channel, by bar end, with their lane: 0 over the head, 1 and 2 further out
-RISERS = {("left", "b"): 0, ("left", "a"): 1, ("left", "c"): 0, ("left", "s"): 0,
-          ("right", "POR_N"): 0, ("right", "sc"): 1, ("right", "VDD"): 2}
+# nets that rise to the channel, by bar end, with their lane: 0 over the head, 1 and up further
+# out. VDD stays within two lanes of the r3 heads, because the VSS strap of xrc2 passes just left
+# of them.
+RISERS = {("left", "a"): 0, ("left", "b"): 1, ("left", "VDD"): 2, ("left", "ar"): 3,
+          ("left", "c"): 0, ("left", "s"): 0, ("right", "POR_N"): 0, ("right", "sc"): 1,
+          ("right", "VDD"): 2}
+
+# straps that would overlap another net's in the column move out to a lane of their own
+STRAPS = {("left", "rb1"): 1, ("right", "rb2"): 1}
+
+# heads of one net further apart than this are wired as separate runs
+REACH = 5
 
 WIDTH = 0.5
 LENGTH = 245.0
@@ -45,19 +54,23 @@ LANE = 0.55
 BAR_X = 1.0
 CELL_WIDTH = BAR_X + LENGTH + HEAD + 2 * LANE + 0.15
 
-TRACKS = ["VSS", "POR_N", "a", "s", "b", "sc", "c", "EN", "VDD"]
+TRACKS = ["VSS", "POR_N", "a", "s", "b", "sc", "h", "c", "t", "ar", "v4", "EN", "VDD"]
 
 # (left strips, gate, right strips, size), left to right
-# xm1 stands between the two halves of xm2, xm3 and the clamp xcl beside them, with dummies at the
-# row's ends.
-UNIT = dict(w="5u", l="4u", ng=1)
-HALF = dict(w="20u", l="4u", ng=4)
+# xm1 and its replica xm1r stand between the two halves of xm2, the comparator and the clamp xcl
+# beside them, with dummies at the row's ends.
+UNIT = dict(w="5u", l="2u", ng=1)
+HALF = dict(w="20u", l="2u", ng=4)
+PAIR = dict(w="4u", l="4u", ng=1)
 LOWER = [
     ("VSS", "VSS", "VSS", UNIT),
     ("s", "a", "b", HALF),
     ("VSS", "a", "a", UNIT),
+    ("VSS", "a", "ar", UNIT),
     ("s", "a", "b", HALF),
-    ("VSS", "b", "c", dict(w="4u", l="4u", ng=1)),
+    ("t", "b", "c", PAIR),
+    ("t", "ar", "v4", PAIR),
+    ("VSS", "a", "t", dict(w="40u", l="2u", ng=8)),
     ("a", "b", "b", dict(w="0.5u", l="2u", ng=1)),
     ("VSS", "VSS", "VSS", UNIT),
 ]
@@ -65,10 +78,13 @@ LOWER = [
 PMOS = [
     ("VDD", "EN", "c", dict(w="3u", l="0.5u", ng=1)),
     ("VDD", "c", "POR_N", dict(w="3u", l="0.5u", ng=1)),
+    ("VDD", "POR_N", "v4", dict(w="1u", l="0.5u", ng=1)),
+    ("VDD", "POR_N", "h", dict(w="1u", l="0.5u", ng=1)),
 ]
 
 UPPER_NMOS = [
-    ("VSS", "c", "sc", dict(w="1u", l="0.6u", ng=1)),
+    ("VSS", "h", "sc", dict(w="1u", l="0.6u", ng=1)),
+    ("VSS", "POR_N", "h", dict(w="1u", l="0.6u", ng=1)),
     ("VSS", "c", "POR_N", dict(w="1u", l="0.6u", ng=1)),
 ]
 
@@ -103,8 +119,9 @@ def bars(canvas, rail):
     leaves it, as net -> [(x, y)].
 
     Heads of one net in one column are joined on Metal1 where their bars are neighbours and by a
-    Metal2 strap over the heads otherwise. A dummy is shorted on Metal1 along its length. VSS goes
-    up to the rail, on Metal1 from the top bar and on Metal2 over the bars from below it."""
+    Metal2 strap otherwise, over the heads or out in its lane from STRAPS. A dummy is shorted on
+    Metal1 along its length. VSS goes up to the rail, on Metal1 from the top bar and on Metal2
+    over the bars from below it."""
     columns = {}
     middles = levels()
     for index, (_, left, right, length) in enumerate(STACK):
@@ -116,12 +133,12 @@ def bars(canvas, rail):
         if left == right:
             canvas.box("Metal1", x - HEAD, middle - 0.15, x + length + HEAD, middle + 0.15)
 
-    # heads of one net more than three bars apart are wired as separate runs
+    # heads of one net more than REACH bars apart are wired as separate runs
     runs = []
     for (side, net, x), rows in columns.items():
         run = [rows[0]]
         for row in rows[1:]:
-            if row - run[-1] > 3:
+            if row - run[-1] > REACH:
                 runs.append((side, net, x, run))
                 run = []
             run.append(row)
@@ -134,9 +151,12 @@ def bars(canvas, rail):
         if rows == list(range(rows[0], rows[-1] + 1)):
             canvas.box("Metal1", x - 0.13, low - 0.23, x + 0.13, high + 0.23)
         else:
-            canvas.box("Metal2", x - DROP, low - DROP, x + DROP, high + DROP)
+            step = -1 if side == "left" else 1
+            strap = x + step * STRAPS.get((side, net), 0) * LANE
+            canvas.box("Metal2", strap - DROP, low - DROP, strap + DROP, high + DROP)
             for y in heads:
-                canvas.via("Metal1", "Metal2", x - 0.1, y - 0.2, x + 0.1, y + 0.2)
+                canvas.box("Metal1", min(x, strap) - DROP, y - 0.23, max(x, strap) + DROP, y + 0.23)
+                canvas.via("Metal1", "Metal2", strap - 0.1, y - 0.2, strap + 0.1, y + 0.2)
 
         if net == "VSS":
             metal = "Metal1" if rows[-1] == len(STACK) - 1 else "Metal2"
@@ -217,7 +237,10 @@ def draw():
     rows.row("nmosHV", 4.0, False, LOWER)
     well_left = 3.0
     well_right = rows.row("pmosHV", well_left + 2.5, True, PMOS) - 1.0
-    upper_left = well_right + WELL_SPACE
+
+    # the upper NMOS stand right of the risers at the long bars' left ends, of which a's is the
+    # rightmost
+    upper_left = max(well_right + WELL_SPACE, max(x for x, _ in risers["a"]) + LANE)
     upper_right = rows.row("nmosHV", upper_left + 1.5, True, UPPER_NMOS)
     capacitors(rows, upper_right + 3.0)
     rows.finish(CELL_WIDTH, (well_left, well_right), (upper_left, upper_right - 1.0))
