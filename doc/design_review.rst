@@ -392,6 +392,11 @@ the output.
      - costs margin
      - Stated in the datasheet: IB is not settled for up to 8 us after POR_N rises.
      - the datasheet's reset section
+   * - S6
+     - Supply rising within 2 us to under 0.85 V: the reset released.
+     - blocks the main function
+     - b compared with a replica of a, on a tail mirrored from a. xmh driven by POR_N inverted.
+     - rows fast_rise, fast_rise_mc, edge_held_*
 
 Findings of the review of the verification-cost landing that later work takes, open here: Q1 (pin
 clamps and HBM), Q4 and Q9 and Q19 (the limiter near the reader), Q5, Q10, Q12, Q16, Q17 and Q18

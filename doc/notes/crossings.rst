@@ -188,109 +188,137 @@ Bias and reset
    * - crossing
      - reset release (V)
      - hysteresis (mV)
+     - falling level (V)
+     - POR_N on the fast rises (% of VDD)
      - bias start-up (us)
      - IB (nA)
      - POR_N at 0.85 V after a dip to 0, 0.3, 0.6 V (% of VDD)
    * - tt, -40 C
-     - 0.936
-     - 110
+     - 0.962
+     - 143
+     - 0.819
+     - 7.2
      - 6.89
      - 32
-     - 0.02, 0.01, 0.02
+     - 0.05, 0.03, 0.03
    * - tt, 85 C
-     - 0.997
-     - 212
+     - 0.981
+     - 214
+     - 0.767
+     - 7.3
      - 1.35
      - 67
-     - 0.02, 0.01, 0.01
+     - 0.04, 0.03, 0.02
    * - ss, -40 C
-     - 0.978
-     - 98
+     - 1.017
+     - 144
+     - 0.873
+     - 7.2
      - 7.58
      - 29
-     - 0.03, 0.02, 0.02
+     - 0.19, 0.07, 0.06
    * - ss, 85 C
-     - 1.038
-     - 196
+     - 1.039
+     - 214
+     - 0.825
+     - 7.3
      - 2.14
      - 63
-     - 0.03, 0.02, 0.01
+     - 0.06, 0.05, 0.03
    * - ff, -40 C
-     - 0.890
-     - 120
+     - 0.905
+     - 143
+     - 0.762
+     - 7.2
      - 6.45
      - 34
-     - 0.01, 0.01, 0.03
+     - 0.03, 0.02, 0.02
    * - ff, 85 C
-     - 0.953
-     - 227
+     - 0.921
+     - 214
+     - 0.707
+     - 7.3
      - 1.04
      - 72
-     - 0.01, 0.01, 0.02
+     - 0.03, 0.03, 0.02
    * - sf, -40 C
-     - 0.957
-     - 111
+     - 0.982
+     - 144
+     - 0.838
+     - 7.2
      - 6.79
      - 31
-     - 0.02, 0.01, 0.02
+     - 0.08, 0.04, 0.04
    * - sf, 85 C
-     - 1.018
-     - 215
+     - 0.998
+     - 213
+     - 0.785
+     - 7.3
      - 1.37
      - 65
-     - 0.02, 0.02, 0.01
+     - 0.05, 0.04, 0.03
    * - fs, -40 C
-     - 0.913
-     - 108
+     - 0.941
+     - 142
+     - 0.799
+     - 7.2
      - 6.99
      - 33
-     - 0.01, 0.01, 0.02
+     - 0.03, 0.02, 0.02
    * - fs, 85 C
-     - 0.975
-     - 209
+     - 0.962
+     - 213
+     - 0.749
+     - 7.3
      - 1.34
      - 69
-     - 0.02, 0.01, 0.01
+     - 0.04, 0.03, 0.02
    * - ff, 85 C, wcs passives
-     - 0.929
-     - 225
+     - 0.898
+     - 211
+     - 0.687
+     - 6.9
      - 1.04
      - 72
-     - 0.01, 0.01, 6.0
+     - 0.03, 0.03, 0.04
    * - ff, -40 C, wcs passives
-     - 0.875
-     - 120
+     - 0.888
+     - 140
+     - 0.748
+     - 6.8
      - 6.45
      - 34
-     - 0.01, 0.01, 9.4
+     - 0.03, 0.02, 0.14
    * - ss, -40 C, bcs passives
-     - 1.004
-     - 99
+     - 1.044
+     - 149
+     - 0.895
+     - 7.6
      - 7.58
      - 29
-     - 0.03, 0.02, 0.01
+     - 0.10, 0.04, 0.03
    * - ss, 85 C, bcs passives
      - 1.076
-     - 200
+     - 221
+     - 0.855
+     - 7.7
      - 2.14
      - 63
-     - 0.02, 0.02, 0.01
+     - 0.06, 0.05, 0.02
 
-The testbenches are por (1 ms ramps to 1.2 V and back through 1 kOhm, with the bias), bias (1 us
-and 1 ms ramps against a copy started at its operating point) and dip (the supply falling from
-1.2 V as 10 pF into 45 kOhm would, 1 us at the floor, a 1 us return), from ``signoff sim
-signoff/crossings/crossings.toml BENCH --corner x_... --schematic`` on the bias and reset of commit
-dc55e26. The reset's trip follows the NMOS threshold and a resistor ratio, so the crossings with
-the resistor corner against the devices' corner now release at 0.875 to 1.076 V, where the reset
-before gave 0.816 to 1.124 V. The hysteresis stays at 98 mV or more and the falling level at
-0.905 V or less. The bias starts within 7.6 us everywhere.
+The testbenches are por (1 ms ramps to 1.2 V and back through 1 kOhm, with the bias), fast_ramp
+(nine supplies rising in 0.2, 1 or 2 us to 0.75, 0.80 or 0.84 V and held), bias (1 us and 1 ms
+ramps against a copy started at its operating point) and dip (the supply falling from 1.2 V as
+10 pF into 45 kOhm would, 1 us at the floor, a 1 us return), from ``signoff sim
+signoff/crossings/crossings.toml BENCH --corner x_... --schematic`` on the bias and reset of this
+version. The reset's trip follows the NMOS threshold and a resistor ratio, so the crossings with
+the resistor corner against the devices' corner release at 0.888 to 1.076 V. The hysteresis
+stays at 140 mV or more and the falling level at 0.895 V or less. The fast rises leave POR_N at
+7.7% of VDD at most, which is its share in the first tens of ns of the ramp, and every dip holds
+POR_N under 0.2% of VDD. The bias starts within 7.6 us everywhere.
 
-The dips hold POR_N low at every crossing, but with fast devices and wcs resistors a floor of
-0.6 V comes close: 9.4% of VDD at -40 C and 6.0% at 85 C, against 10%. The floor lies 0.15 to
-0.10 V under the falling level there, and the comparator's nodes, which swing through MOhm
-resistors, have barely settled by the end of the floor. With the 190 um hysteresis section of
-commit 2dad81f the same cases read 7.0% and 0.05%. A dip from 2.5 V with wcs resistors at 85 C
-misses (reset notes, signoff/pending dip_wcs).
+A dip from 2.5 V with wcs resistors at 85 C, outside the crossings above, still misses on the
+extracted cell (reset notes, signoff/pending dip_wcs).
 
 An earlier version of this reset, with a 190 um hysteresis section, four bars in its output
 resistor and no clamp on b, was also held over 30 mismatch samples at each crossing, which the
