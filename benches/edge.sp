@@ -8,11 +8,13 @@ carrier onset at the edge of the field, settling just under the release window
 
 .control
 save v(vdd) v(por_n)
-tran 20p 5u 0 21.8p
+* At tt the supply at 4 us lies within 0.1 mV of its value at 5 us, and the reset before this one
+* had released by then.
+tran 20p 4u 0 21.8p
 
 * settled supply, last 200 carrier periods
 let window = 200/915e6
-meas tran vdd_v avg v(vdd) from=(5u-window) to=5u
+meas tran vdd_v avg v(vdd) from=(4u-window) to=4u
 
 * highest share of the supply on POR_N over the run
 let share = 100*v(por_n)/(v(vdd) + 1e-3)

@@ -68,7 +68,9 @@ xn33 l33 p33 0 0 sg13_hv_nmos w=1u l=0.6u ng=1
 .control
 save v(d11) v(p11) v(d12) v(p12) v(d13) v(p13) v(d21) v(p21) v(d22) v(p22) v(d23) v(p23)
 + v(d31) v(p31) v(d32) v(p32) v(d33) v(p33)
-tran 5n 12.2u 0 20n
+* A release takes microseconds, so a 100 ns step limit is enough. On the extracted reset at tt
+* and ff_hot it reads the same figures as 20 ns in half the CPU time.
+tran 5n 12.2u 0 100n
 
 * highest share of its supply on each POR_N, and the worst of the nine
 let high_pct = 0
