@@ -6,8 +6,8 @@ This IP turns the 915 MHz carrier on the two antenna pins of a passive UHF RFID 
 complementary bridge rectifier charges a 10 pF MIM capacitor on VDD. Pin clamps and an RC-triggered
 rail clamp protect the pins and the supply, a shunt limiter bounds VDD near the reader, and a
 MOS-only bias gives the logic a reference current. A power-on reset holds the logic in reset until
-VDD has passed about 1 V, and asserts again whenever VDD falls below about 0.85 V, in every
-reader pulse as on a slow supply. The front end has no trim and no logic, and EN is its only
+VDD has passed about 1 V, however fast VDD rises, and asserts again whenever VDD falls below about
+0.8 V, in every reader pulse as on a slow supply. The front end has no trim and no logic, and EN is its only
 control pin.
 
 Block diagram
@@ -123,9 +123,9 @@ logic, EN is tied to VDD, POR_N drives the logic's reset input and IB feeds the 
 Nothing else is needed outside the front end, because the storage capacitor is on chip.
 
 For example, with the logic taken as 45 kOhm and 4.5 Vpp on the pins at ss_cold, the supply
-crosses 1.1 V 1.19 us after the carrier starts, the reset lets go with VDD at 1.229 V, and VDD
-settles at 1.235 V. The logic then gets 33.9 uW of the 117.3 uW that enters the antenna port
-(28.9%). These figures are from the CI run described under Results (carrier testbench,
+crosses 1.1 V 1.19 us after the carrier starts, the reset lets go with VDD at 1.230 V, and VDD
+settles at 1.234 V. The logic then gets 33.8 uW of the 117.6 uW that enters the antenna port
+(28.8%). These figures are from the CI run described under Results (carrier testbench,
 extracted core).
 
 The front end has no modulator. A backscatter switch across the antenna pins is not part of this
@@ -134,36 +134,43 @@ IP yet.
 Power-on reset
 --------------
 
-The reset releases on a rising supply at 0.93 to 1.05 V and asserts again on a falling supply at
-0.75 to 0.87 V, with 70 to 259 mV of hysteresis, over the four corners and 30 mismatch samples at
+The reset releases on a rising supply at 0.936 to 1.019 V and asserts again on a falling supply at
+0.725 to 0.865 V, with 130 to 235 mV of hysteresis, over the four corners and 30 mismatch samples at
 each (1 ms ramps, ``signoff sim signoff/frontend.toml por --samples 30`` on the extracted bias and
-reset at commit dc55e26). The hysteresis grows with temperature, 98 mV at ss_cold and 238 mV at
-ff_hot on the nominal devices. A supply held at 1.0 V, as a backscatter reply can leave it, resets
-nothing. The CI run's figures are in the results table (rows ``por_rise``, ``por_hyst``,
+reset, CI run of 0c4fc08). The hysteresis grows with temperature, 140 mV at ss_cold and 222 mV
+at ff_hot on the nominal devices. A supply held at 1.0 V, as a backscatter reply can leave it,
+resets nothing. The CI run's figures are in the results table (rows ``por_rise``, ``por_hyst``,
 ``por_fall`` and their mismatch rows).
+
+The reset holds on a fast rise too. Its detector compares two drain nodes that follow the supply at
+once, so a supply that rises within 0.2 to 2 us to 0.75, 0.80 or 0.84 V and stays there never
+releases it, at every corner and over 30 mismatch samples at each, on the extracted cell and on
+the schematic (rows ``fast_rise`` and ``fast_rise_mc``, testbench ``fast_ramp``). A tag at the
+edge of the reader's field sees exactly that supply. On the whole extracted front end, a 1.25 us
+carrier onset at 3.2 Vpp (tt), 3.4 Vpp (ss_cold) and 3.0 Vpp (ff_hot, sf_hot) settles the supply
+at 0.80 to 0.83 V and leaves POR_N at 5.5% of VDD at most (rows ``edge_held_*``).
 
 In a reader pulse the carrier stops and VDD falls with 10 pF and the logic's load. The reset asserts
 in the fall and holds POR_N low while the supply is low, whether or not the bias runs, and releases
 once the supply is back past its release level. With the supply falling as 10 pF into 45 kOhm would
-to a floor of 0, 0.3 or 0.6 V, 1 us there and a 1 us return, POR_N stood at 6.1% of VDD at most
-where VDD passed 0.85 V on the way back, and the reset released 0.56 to 1.40 us after the return
+to a floor of 0, 0.3 or 0.6 V, 1 us there and a 1 us return, POR_N stood at 4.7% of VDD at most
+where VDD passed 0.85 V on the way back, and the reset released 0.45 to 1.63 us after the return
 began, at every corner. With a floor of 0.95 V POR_N never went below 99% of VDD (testbench
 ``dip``, extracted bias and reset, ``signoff sim signoff/frontend.toml dip --at
-bottom=0,0.3,0.6,0.95`` at commit dc55e26). On the whole extracted front end, a 2 us carrier gap
-with an abrupt return left POR_N at 6.5% of VDD at most at 0.85 V (testbench ``gap``, 4.5 and 6
-Vpp, same commit). EN low pulls POR_N below half of VDD within 18 ns, and POR_N rises again within
-0.13 us of EN's return (testbench ``enable``, extracted, same commit). The CI run's figures for
-these rows are in the results table.
+bottom=0,0.3,0.6,0.95``, same CI run). On the whole extracted front end, a 2 us carrier gap
+with an abrupt return left POR_N at 8.2% of VDD at most at 0.85 V (testbench ``gap``, 4.5 and 6
+Vpp, same run). EN low pulls POR_N below half of VDD within 16 ns, and POR_N rises again within
+0.22 us of EN's return (testbench ``enable``, extracted, same run).
 
 The reset releases before the bias has settled: after a dip or EN the bias takes up to 8 us to
-come within 10% of its current (row ``bias_start``), while POR_N rises within 1.5 us. Logic that
+come within 10% of its current (row ``bias_start``), while POR_N rises within 1.7 us. Logic that
 needs an accurate IB should wait about 8 us after POR_N rises.
 
 The front end keeps the supply only for about 0.2 us once the carrier stops (see Hold-up through a
 carrier gap), so a tag that must keep its logic running through a reader pulse needs storage of its
 own. Holding 1.0 V from 1.2 V through a pulse of length T takes C = (I + Iq) T / 0.2 V, where I
-is the logic's current and Iq the front end's own draw, 2.3 uA at 1.5 V at tt (testbench ``iq``,
-schematic) and less at 1.0 to 1.2 V. The table is that plain calculation with Iq left out, so each
+is the logic's current and Iq the front end's own draw, 2.87 uA at 1.5 V at tt (testbench ``iq``,
+extracted) and less at 1.0 to 1.2 V. The table is that plain calculation with Iq left out, so each
 figure is a lower bound:
 
 .. list-table:: Storage for 1.0 V through a reader pulse, from 1.2 V (pF)
@@ -203,10 +210,10 @@ the main operating point.
 
 At 6 Vpp the 2.5 V limit is held by the bridge's own drop rather than by the limiter. The EMF's
 peak is 3.0 V, and MP conducts only while its pin is about a PMOS threshold above VDD. With the
-logic load the supply peaks at 1.799 to 1.925 V over the corners (row ``vmax``). With no load and
-EN low, the worst case for the limiter, it settles at 2.031 to 2.171 V (row ``vmax_open``), and at
-2.173 V at most over the 20 mismatch samples at sf_hot. These are CI run figures on the extracted
-core. At those supplies the limiter draws less than it does at 2.4 V, which is 9.23 uA at ff_hot,
+logic load the supply peaks at 1.796 to 1.916 V over the corners (row ``vmax``). With no load and
+EN low, the worst case for the limiter, it settles at 1.965 to 2.075 V (row ``vmax_open``), and at
+2.078 V at most over the 20 mismatch samples at sf_hot. These are figures of the CI run under
+Results, on the extracted core. At those supplies the limiter draws less than it does at 2.4 V, which is 9.23 uA at ff_hot,
 1.22 uA at tt and 0.51 uA at ss_cold (CI run, knee). Note that the settled testbench still drifts
 by about 6 mV/us at the end of its 1.5 us at tt and sf_hot. A 4 us schematic run at sf_hot in the
 simulation notes ended within 1 mV of the 1.5 us reading.
@@ -221,8 +228,8 @@ Results
 -------
 
 Every figure in the table below comes from one CI run (``.ci/run``) on a clean clone of commit
-dc55e26 with an empty HOME, which ran ``signoff run`` on each configuration in signoff/ and took
-19 min 11 s on 8 cores with 132 min of user CPU. Every row was met and every planted fault was
+0c4fc08 with an empty HOME, which ran ``signoff run`` on each configuration in signoff/ and took
+64 min 18 s on 8 cores with 431 min of user CPU. Every row was met and every planted fault was
 caught. The netlist column says which netlist made a figure. "extracted" is Magic's extraction of
 the drawn cells, capacitance only, which the front end's configuration simulates with parallel
 fingers merged. "schematic" is the cells' SPICE files, which carry no wire loads. The model rows
@@ -235,7 +242,8 @@ Least and most are taken over the corners listed, and tt is the typical corner's
 mismatch row gives the least and most over its samples. A stretch row is printed and gates nothing.
 Note that the specification holds the reset (``por_rise``, ``por_hyst`` and their mismatch rows) on
 the schematic, while these figures are from the extracted bias and reset. No schematic run of those
-rows is part of the CI run.
+rows is part of the CI run. The fast-rise rows run on both, the schematic ones in
+signoff/schematic.toml.
 
 .. include:: results.rst
 
@@ -251,16 +259,15 @@ Plots
 .. figure:: plots/reset.png
 
    POR_N and VDD on a 1 ms ramp up to 1.5 V and down again through 1 kOhm onto 10 pF, at tt, on the
-   extracted bias and reset, from the record of the testbench por in the CI run of dc55e26. This
-   run released at 0.971 V and asserted again 161 mV lower. POR_N stays at VSS from the start of
-   the ramp, where the reset before rose to 45% of a 0.23 V supply. ``make plots BUILD=<that
-   build> PLOTS=reset`` draws it.
+   extracted bias and reset, from the record of the testbench por in the CI run of 0c4fc08. This
+   run released at 0.977 V and asserted again 181 mV lower. POR_N stays at VSS from the start of
+   the ramp. ``make plots BUILD=<that build> PLOTS=reset`` draws it.
 
 .. figure:: frontend.png
    :width: 60%
 
-   The assembled core, 229.2 by 247.6 um (56,754 um2 in signoff's area figure), rendered from
-   build/gds/frontend.gds by ``make picture`` at commit dc55e26. The bridge sits
+   The assembled core, 232.8 by 247.6 um (57,646 um2 in signoff's area figure), rendered from
+   build/gds/frontend.gds by ``make picture`` at commit 0c4fc08. The bridge sits
    at the bottom on the axis between RF1 and RF2, with a pin clamp on each side, and the two
    capacitors stand above it under the supply buses. The reset stands along the left edge and the
    limiter along the right, and the rail clamp with the bias above it fills the space over the
@@ -275,18 +282,19 @@ CI prints, and no release can be cut while one does. None is marked out of reach
 * The rail clamp has no HBM make target yet. Its testbench fires it with an HBM-like event, and it
   stays on for 0.47 to 0.59 us (row ``hbm_on``), but a standard HBM waveform has not been run.
 * A dip from 2.5 V with wcs resistors at 85 C, outside the configured corners, does not reset in
-  time: after 1 us at 0.6 V POR_N is still at 44 to 95% of VDD at 0.85 V on the extracted cell
-  (21 to 67% on the schematic), while a dip to 0 V there holds it below 0.2% (runs of our own with
-  the dip testbench at commit dc55e26). The reset notes give the cause.
-* CI took 19 min 11 s with 132 min of user CPU on 8 cores on this machine, where the carrier
-  testbench of the version before runs 189 s alone. On the machine of the simulation notes, 312 s
-  for that run, that scales to about 32 minutes and 218 CPU minutes, over the 30 minutes and 200
-  CPU minutes that CI aims at (see the simulation notes).
+  time on the extracted cell: after 1 us at 0.6 V POR_N is still at 11 to 31% of VDD at 0.85 V
+  (0.5 to 5.3% on the schematic), while a dip to 0 V there holds it below 0.4% (runs of our own
+  with the dip testbench on the version of 0c4fc08). The reset notes give the cause.
+* CI took 64 min 18 s with 431 min of user CPU on 8 cores on a machine about twice as slow as the
+  one before, where the carrier testbench of the reset before this one runs 260 s alone rather
+  than 130 s. Scaled to the machine of the simulation notes that is about 53 minutes and
+  356 CPU minutes, over the 30 minutes and 200 CPU minutes that CI aims at (see the
+  simulation notes).
 
-The two stretch rows are missed and stay printed. The efficiency at tt is 31.0% against 35%, and
-the supply at 3.5 Vpp at tt is 0.932 V against 1.0 V (CI run, extracted core). The efficiency fell
-0.6 points with the present reset, whose resistor branches draw about 1.3 uA more than the one
-before.
+The two stretch rows are missed and stay printed. The efficiency at tt is 30.8% against 35%, and
+the supply at 3.5 Vpp at tt is 0.934 V against 1.0 V (CI run, extracted core). With no carrier
+the front end draws 2.87 uA at 1.5 V (row ``iq``), against 2.44 uA with the reset before this one,
+most of the difference in the replica branch of the reset's detector and its shorter ``ra``.
 
 Model
 -----

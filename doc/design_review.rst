@@ -363,7 +363,7 @@ the output.
      - blocks a case outside the configured corners
      - In part. The same case on the extracted cell at sf_hot (bcs resistors) read 14%, and an
        NMOS diode xcl from b to a, which keeps b within a threshold of a, brought it to 2.1%.
-       With wcs resistors at 85 C from 2.5 V it still reads 34 to 79% (extracted).
+       With wcs resistors at 85 C from 2.5 V it still reads 11 to 31% (extracted).
      - row dip_held at every corner; the wcs case listed in signoff/pending (dip_wcs)
    * - S2
      - EN low for 1 us does nothing at tt, ff_hot and sf_hot: the 0.5/0.5 um switch can't pull c

@@ -95,7 +95,7 @@ ramps against a reference copy started at its operating point), schematic, nomin
      - 74.3
 
 The slow ramp settles before VDD reaches the corner supply at every corner. ``signoff sim
-signoff/frontend.toml iq --corner tt --schematic`` gives 2.29 uA for the whole front end, of which
+signoff/frontend.toml iq --corner tt --schematic`` gives 2.87 uA for the whole front end, of which
 the reset's resistor branches take most (see the reset notes).
 
 Failures met

@@ -280,7 +280,7 @@ mirrored.
      - TopMetal2 at y 86 to 92, TopMetal1 at y 95 to 101, from the reset's outer edge to the
        limiter's
    * - por
-     - turned upright along the left edge, x -111.9 to -67, y 0 to 247.6
+     - turned upright along the left edge, x -115.5 to -67, y 0 to 247.6
    * - railclamp
      - x -62 to 47.6, y 106 to 184
    * - bias
@@ -288,7 +288,7 @@ mirrored.
    * - limiter
      - upright along the right edge, x 101.7 to 117.3, y 0 to 220.5
 
-The core comes to 229.2 by 247.6 um (56,754 um2, the area that ``signoff run
+The core comes to 232.8 by 247.6 um (57,646 um2, the area that ``signoff run
 signoff/core.toml`` reports), within the plan's 250 by 250 um. The reset's 245 um bars run along
 the core's height, and the supply buses cross over them; the reset reaches each bus by a via stack
 right under it. doc/frontend.png is a render of build/gds/frontend.gds by

@@ -559,3 +559,99 @@ ci_time stays in signoff/pending with these figures.
 
 The RF runs in CI fell by more than the 31% of the carrier testbench alone. Some of that is the
 scaling between the two machines, which rests on one testbench; we have not measured the rest.
+
+The reset with a replica
+------------------------
+
+The reset that holds through a fast rise has 14 MOS where the one before had 8 (reset notes), so
+the bias and the reset hold 26 MOS, and after merging the extracted core holds 54 devices where
+it held 47. The carrier testbench at tt on the extracted core (``signoff sim
+signoff/frontend.toml carrier --corner tt --samples 0``) took 298 s of user CPU with this reset
+and 260 s with the one before, the two runs side by side on an otherwise idle machine. That
+machine is about twice as slow as the one of the section above, where the reset before took
+130 s, and about 1.2 times as slow as the one of the budget table (260 s against 130 s times
+1.65). Every RF testbench of the whole front end costs about 15% more with this reset.
+
+The new testbenches:
+
+.. list-table:: New testbenches, one run at tt alone
+   :header-rows: 1
+
+   * - testbench
+     - runs in CI
+     - CPU a run (s)
+   * - fast_ramp (12.2 us, nine copies of the reset), extracted
+     - 124: 4 corners, 30 samples at each
+     - 4.4
+   * - fast_ramp, schematic
+     - 124: 4 corners, 30 samples at each
+     - 4.4
+   * - edge (4 us onset of the whole extracted front end)
+     - 4
+     - about 340 (wall, beside one other run)
+
+The fast_ramp testbench steps at most 100 ns, which halves its cost on the extracted cell against
+20 ns with the same figures, and edge runs 4 us rather than 5 with the same figures at tt.
+
+Two clean-clone CI runs of this version on this machine (``.ci/run`` with an empty HOME and
+CI=true on 8 cores, exit 0, every configuration SIGNOFF PASS) took 54 min 1 s with 351 min of user
+CPU (752dfa7) and 64 min 18 s with 431 min (0c4fc08, the same but for the cheaper fast_ramp and
+edge). The second ran every testbench slower, the old ones too, so the machine's speed varied by
+about a fifth between them. The table gives both, from ``python3 -m frontend.budget`` (wall
+times from the file times of the run folders, as above).
+
+.. list-table:: Runs of CI on commits 752dfa7 and 0c4fc08
+   :header-rows: 1
+
+   * - configuration, testbench
+     - runs
+     - 752dfa7, s a run, mean
+     - 0c4fc08, s a run, mean
+   * - frontend, overdrive
+     - 24
+     - 264
+     - 286
+   * - frontend, settled
+     - 24
+     - 205
+     - 349
+   * - frontend, model
+     - 4
+     - 595
+     - 1073
+   * - frontend, carrier
+     - 4
+     - 411
+     - 333
+   * - frontend, gap
+     - 8
+     - 171
+     - 255
+   * - frontend, edge (5 us, then 4 us)
+     - 4
+     - 411
+     - 431
+   * - frontend, fast_ramp (20 ns, then 100 ns)
+     - 124
+     - 5
+     - 3
+   * - frontend, por
+     - 124
+     - 13
+     - 18
+   * - schematic, fast_ramp
+     - 124
+     - 8
+     - 7
+   * - schematic, share
+     - 4
+     - 295
+     - 482
+
+Scaled by 1.21, the ratio of the carrier testbench of the reset before this one here (260 s) to
+the machine of the budget table (130 s times 1.65), the two runs come to about 45 and 53 minutes
+and 290 and 356 CPU minutes there, against 30 minutes and 200 CPU minutes that CI aims at, so
+ci_time stays in signoff/pending. About 15% of that is the reset's six more MOS in every RF run,
+and the new testbenches take about 45 CPU minutes of run time here. On a machine of this speed
+with 2 cores a run would take about three and a half hours, over the 120 minutes in which a
+landing must finish.
