@@ -652,6 +652,6 @@ Scaled by 1.21, the ratio of the carrier testbench of the reset before this one 
 the machine of the budget table (130 s times 1.65), the two runs come to about 45 and 53 minutes
 and 290 and 356 CPU minutes there, against 30 minutes and 200 CPU minutes that CI aims at, so
 ci_time stays in signoff/pending. About 15% of that is the reset's six more MOS in every RF run,
-and the new testbenches take about 45 CPU minutes of run time here. On a machine of this speed
+and the new testbenches took about 50 minutes of run time in each run. On a machine of this speed
 with 2 cores a run would take about three and a half hours, over the 120 minutes in which a
 landing must finish.
