@@ -8,8 +8,8 @@ carrier onset at the edge of the field, settling just under the release window
 
 .control
 save v(vdd) v(por_n)
-* At tt the supply at 4 us lies within 0.1 mV of its value at 5 us, and the reset before this one
-* had released by then.
+* 4 us covers the onset and the supply's settling. At tt the supply at 4 us lies within 0.1 mV of
+* its value at 5 us.
 tran 20p 4u 0 21.8p
 
 * settled supply, last 200 carrier periods

@@ -145,10 +145,11 @@ resets nothing. The CI run's figures are in the results table (rows ``por_rise``
 The reset holds on a fast rise too. Its detector compares two drain nodes that follow the supply at
 once, so a supply that rises within 0.2 to 2 us to 0.75, 0.80 or 0.84 V and stays there never
 releases it, at every corner and over 30 mismatch samples at each, on the extracted cell and on
-the schematic (rows ``fast_rise`` and ``fast_rise_mc``, testbench ``fast_ramp``). A tag at the
+the schematic (rows ``fast_rise`` and ``fast_rise_mc``, testbench ``fast_ramp``, CI run of 0c4fc08).
+A tag at the
 edge of the reader's field sees exactly that supply. On the whole extracted front end, a 1.25 us
 carrier onset at 3.2 Vpp (tt), 3.4 Vpp (ss_cold) and 3.0 Vpp (ff_hot, sf_hot) settles the supply
-at 0.80 to 0.83 V and leaves POR_N at 5.5% of VDD at most (rows ``edge_held_*``).
+at 0.80 to 0.83 V and leaves POR_N at 5.5% of VDD at most (rows ``edge_held_*``, same run).
 
 In a reader pulse the carrier stops and VDD falls with 10 pF and the logic's load. The reset asserts
 in the fall and holds POR_N low while the supply is low, whether or not the bias runs, and releases

@@ -310,8 +310,8 @@ The testbenches are por (1 ms ramps to 1.2 V and back through 1 kOhm, with the b
 (nine supplies rising in 0.2, 1 or 2 us to 0.75, 0.80 or 0.84 V and held), bias (1 us and 1 ms
 ramps against a copy started at its operating point) and dip (the supply falling from 1.2 V as
 10 pF into 45 kOhm would, 1 us at the floor, a 1 us return), from ``signoff sim
-signoff/crossings/crossings.toml BENCH --corner x_... --schematic`` on the bias and reset of this
-version. The reset's trip follows the NMOS threshold and a resistor ratio, so the crossings with
+signoff/crossings/crossings.toml BENCH --corner x_... --schematic`` on the bias and reset of
+commit 0c4fc08 (runs of our own, schematic). The reset's trip follows the NMOS threshold and a resistor ratio, so the crossings with
 the resistor corner against the devices' corner release at 0.888 to 1.076 V. The hysteresis
 stays at 140 mV or more and the falling level at 0.895 V or less. The fast rises leave POR_N at
 7.7% of VDD at most, which is its share in the first tens of ns of the ramp, and every dip holds

@@ -32,7 +32,8 @@ mirrors ``xm1`` eight times, with ``r3`` pulling ``c`` up. The tail carries noth
 up, which holds the reset while the detector starts. ``c`` high is the reset state, and the output
 stage pulls POR_N up with ``xop`` and down with ``xon`` and ``rd``. Once released, POR_N turns off
 ``xm4s``, which opens ``xm4``'s drain. Without it ``xm4`` would draw 0.21 uA in use, 3.08 uA in
-all at 1.5 V against 2.87 uA (testbench iq, schematic).
+all at 1.5 V against 2.87 uA (testbench iq on the schematic, a run of our own with ``xm4s``
+left out of the cells of 0c4fc08).
 
 While the reset is held, ``h``, POR_N inverted by ``xhp`` and ``xhn``, is high and ``xmh``
 shorts ``rc2``, so the PTAT current and the release level are higher. Once released, the whole of
@@ -215,15 +216,16 @@ an inverter on POR_N and fed through 1 kOhm onto 10 pF from a linear ramp of 0.2
 0.75, 0.80 or 0.84 V, held 10 us. It prints the highest share of VDD on POR_N over the run and the
 nine supplies (``high_pct``), which the rows ``fast_rise`` and ``fast_rise_mc`` hold under 50% at
 every corner and over 30 mismatch samples at each, on the extracted cell in the front end's
-configuration and on the schematic in signoff/schematic.toml. It reads 7.1 to 7.5% at the four
-corners and over the samples on the extracted cell, and 6.8 to 7.7% on the schematic, which is
-POR_N's share in the first tens of ns of the ramp, before VDD reaches 0.1 V.
+configuration and on the schematic in signoff/schematic.toml. In the CI run of 0c4fc08 it read
+7.1 to 7.5% at the four corners and over the samples on the extracted cell, and 6.8 to 7.7% on
+the schematic, which is POR_N's share in the first tens of ns of the ramp, before VDD reaches
+0.1 V.
 
 The testbench ``edge`` runs the whole extracted front end on the antenna fixture through the
 datasheet's 1.25 us onset, at the amplitude that settles the supply just under 0.85 V: 3.2 Vpp at
 tt, 3.4 at ss_cold and 3.0 at ff_hot and sf_hot. The supply settles at 0.824, 0.829, 0.817 and
 0.800 V, and POR_N stays at or below 5.5% of VDD throughout (rows ``edge_held_*`` and
-``edge_supply_*``).
+``edge_supply_*``, extracted core, CI run of 0c4fc08).
 
 Closer to the window, ramps of 0.2 to 2 us to 0.86, 0.88 and 0.90 V also hold the reset at the
 four corners (the same testbench with those levels, schematic, runs of our own). At the crossings
@@ -271,7 +273,8 @@ Failures met
   the supply settles at 0.80 to 0.83 V. ``a`` charges through ``ra`` into the pair's gates and
   took microseconds (0.27 V after 1 us at tt), while ``b``, with ``xm2`` still off, rose toward VDD
   through ``rb``. ``xm3`` pulled ``c`` down, ``xmh`` put the whole of ``rc`` in, and the reset took
-  its falling level, under the supply. The attempts, on the schematic unless said:
+  its falling level, under the supply. The attempts, in runs of our own on versions that were not
+  committed, on the schematic unless said:
 
   * A capacitor from ``b`` to VSS (0.25 to 0.86 pF) held the fast rises at the four corners, but
     ``b`` then fell too slowly in a dip, and after a dip to 0.6 V POR_N stood at 92 to 99% of VDD
@@ -295,6 +298,8 @@ Failures met
     fell under the supply. ``xmh`` now takes ``h``, POR_N inverted, so only a full decision moves
     the trip. The hysteresis then grew by about 100 mV, and ``rc1`` went from 93 to 116 um to bring
     the release back.
+  * A switch on POR_N that shorted the tail once released, meant to keep the falling level free of
+    the tail, moved it by 4 to 11 mV only, and its gate loaded POR_N. It was dropped.
 
 Layout
 ------

@@ -567,7 +567,8 @@ The reset that holds through a fast rise has 14 MOS where the one before had 8 (
 the bias and the reset hold 26 MOS, and after merging the extracted core holds 54 devices where
 it held 47. The carrier testbench at tt on the extracted core (``signoff sim
 signoff/frontend.toml carrier --corner tt --samples 0``) took 298 s of user CPU with this reset
-and 260 s with the one before, the two runs side by side on an otherwise idle machine. That
+(the cells of 0c4fc08) and 260 s with the one before (9f4f3ab), the two runs side by side on an
+otherwise idle machine. That
 machine is about twice as slow as the one of the section above, where the reset before took
 130 s, and about 1.2 times as slow as the one of the budget table (260 s against 130 s times
 1.65). Every RF testbench of the whole front end costs about 15% more with this reset.
