@@ -23,21 +23,29 @@ xrefload refload refload 0 0 sg13_hv_nmos w=1u l=2u ng=1
 .ic v(xref.pg)={vdd-0.6} v(xref.ga)=0.5 v(xref.gr)=0.8 v(xref.deg)=0.05 v(xref.st)=0
 
 .control
+* Two runs of the same circuits. The 1 ms ramp and the reference run to 1.03 ms; the 1 us ramp
+* runs again for 30 us at a step of 5 ns, because a step of 0.2 us would place its last point
+* outside the band up to 0.2 us early. A bias that never starts on the 1 us ramp reads 29 us.
 tran 10n 1.03m 0 0.2u
 
-* reference current, at the end of the run
+* reference current, at the end of the long run
 meas tran ib_ref find i(vrefib) at=1.029e-3
 let ib_na = 1e9*ib_ref
 
 * Settling is the last time outside the 10% band, less the end of the ramp (1 us and 1 ms).
 * A bias that never starts stays outside until the end, so it reads the whole remaining run.
-let fast_error = abs(i(vfastib) - ib_ref)/ib_ref
 let slow_error = abs(i(vslowib) - ib_ref)/ib_ref
-let fast_last = vecmax(time*(fast_error gt 0.1))
 let slow_last = vecmax(time*(slow_error gt 0.1))
-
-let fast_us = 1e6*(fast_last - 1e-6)
 let slow_us = 1e6*(slow_last - 1e-3)
+
+tran 1n 30u 0 5n
+let ib_ref = tran1.ib_ref
+let ib_na = tran1.ib_na
+let slow_us = tran1.slow_us
+let fast_error = abs(i(vfastib) - ib_ref)/ib_ref
+let fast_last = vecmax(time*(fast_error gt 0.1))
+let fast_us = 1e6*(fast_last - 1e-6)
+
 if fast_us < 0
   let fast_us = 0
 end

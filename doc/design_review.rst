@@ -397,6 +397,12 @@ the output.
      - blocks the main function
      - b compared with a replica of a, on a tail mirrored from a. xmh driven by POR_N inverted.
      - rows fast_rise, fast_rise_mc, edge_held_*
+   * - S7
+     - The bias testbench stepped 0.2 us on its 1 us ramp, reading start-up up to half a
+       microsecond short. Rail clamp notes claimed on-times no testbench showed.
+     - costs margin
+     - 1 us ramp rerun at 5 ns; notes narrowed.
+     - row bias_start
 
 Findings of the review of the verification-cost landing that later work takes, open here: Q1 (pin
 clamps and HBM), Q4 and Q9 and Q19 (the limiter near the reader), Q5, Q10, Q12, Q16, Q17 and Q18

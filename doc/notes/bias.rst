@@ -18,7 +18,7 @@ a few mV that the small units have.
 
 The bias feeds only the logic now. The reset takes its trip and its timing from its own devices
 (see the reset notes), so the bias must start at every corner and sample, keep one operating
-point, and start within 10 us. IB leaves the front end as a port, and the testbenches load it with
+point, and start within 10 us on nominal devices. IB leaves the front end as a port, and the testbenches load it with
 the logic's bias input, a diode-connected 1/2 um NMOS.
 
 .. list-table:: Ports
@@ -225,4 +225,5 @@ EN as a test pin
 
 EN low opens the bias's footer and, in the reset, pulls ``c`` up directly, so POR_N follows EN
 within tens of ns whatever the bias does (see the reset notes). IB then stops and restarts with
-EN, and takes the start-up time above to settle.
+EN. After EN it can take longer to settle than after a supply ramp (see the datasheet's reset
+section).

@@ -1,13 +1,15 @@
 Rail clamp
 ==========
 
-The rail clamp is a 2000 um sg13_hv_nmos from VDD to VSS. It is switched on by an ESD event
-and held on for about a microsecond. A short RC detector (rppd and an NMOS capacitor) notices a
-fast rise of VDD. Its trigger device feeds a stack of three PMOS diodes, so the trigger only gets
-through when VDD is also above a level between about 3 V (ff_hot) and 3.6 V (ss_cold). The trigger then
-discharges a timer node, an inverter drives the clamp gate from the timer, and a weak PMOS
-recharges the timer in about 1 us. A MIM capacitor from VDD to the gate covers the first
-nanosecond of an HBM event, before the trigger chain has caught up.
+The rail clamp is a 2000 um sg13_hv_nmos from VDD to VSS. It is switched on by an ESD event and
+held on for about a microsecond. That is on an unpowered supply. Fired while the carrier feeds VDD,
+it does not let go: it holds VDD far below 1.2 V, with the reset asserted, until the carrier stops.
+A short RC detector (rppd and an NMOS capacitor) notices a fast rise of VDD. Its trigger device
+feeds a stack of three PMOS diodes, so the trigger only gets through when VDD is also above a level
+between about 3 V (ff_hot) and 3.6 V (ss_cold). The trigger then discharges a timer node, an
+inverter drives the clamp gate from the timer, and a weak PMOS recharges the timer in about 1 us. A
+MIM capacitor from VDD to the gate covers the first nanosecond of an HBM event, before the trigger
+chain has caught up.
 
 In normal operation the detector follows VDD, the trigger device is off, the stack carries no
 current, the timer sits at VDD and the gate is held at VSS by the driver and a 500 Ohm resistor.
@@ -89,9 +91,8 @@ On-timer and gate driver
 clamp is off, the keeper ``xts`` holds the timer at VDD so that supply edges cannot couple it
 down. It is driven by its own small inverter (``xhp``, ``xhn``), because the gate itself may sit
 well below VDD while the clamp is on. Once the timer has fallen, the keeper lets go and only
-``xtw`` (0.5 by 20 um) recharges it. With a 5 V step behind 50 Ohm, the clamp pulls VDD down to
-1.24 to 1.36 V and stays on for 1.26 us (tt), 1.23 us (ss_cold), 1.06 us (ff_hot) and 0.94 us
-(sf_hot).
+``xtw`` (0.5 by 20 um) recharges it. With a sustained 5 V step behind 50 Ohm the clamp stays on
+for as long as the step lasts.
 
 The hv NMOS in the PDK's model snaps back once its gate sits between about 0.5 and 1.2 V and its
 drain is high. The jump comes at 3.6 V with the gate at 1.0 V, at 4.25 V at 0.7 V and at 6.2 V at

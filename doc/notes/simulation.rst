@@ -656,3 +656,10 @@ ci_time stays in signoff/pending. About 15% of that is the reset's six more MOS 
 and the new testbenches took about 50 minutes of run time in each run. On a machine of this speed
 with 2 cores a run would take about three and a half hours, over the 120 minutes in which a
 landing must finish.
+
+The bias testbench runs its 1 us ramp a second time, for 30 us at a step of at most 5 ns, so that
+the last point outside the band lies within 5 ns of the crossing. ``signoff sim
+signoff/frontend.toml bias --corner tt`` took 13.2 s of user CPU with it and 8.1 s with the single
+run at a step of up to 0.2 us (the whole command, extracted bias, on the machine of the section
+above). The testbench runs at the front end's four corners and the reset's six, so the second run
+adds about a minute of CPU to CI.
