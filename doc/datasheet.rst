@@ -163,9 +163,10 @@ with an abrupt return left POR_N at 8.2% of VDD at most at 0.85 V (testbench ``g
 Vpp, same run). EN low pulls POR_N below half of VDD within 16 ns, and POR_N rises again within
 0.22 us of EN's return (testbench ``enable``, extracted, same run).
 
-The reset releases before the bias has settled: after a dip or EN the bias takes up to 8 us to
-come within 10% of its current (row ``bias_start``), while POR_N rises within 1.7 us. Logic that
-needs an accurate IB should wait about 8 us after POR_N rises.
+After a supply ramp the bias takes up to 8.99 us to come within 10% of its current (row
+``bias_start``, extracted bias, CI run of e86ee85). After EN, and over mismatch, it can take longer
+than that, so logic that needs an accurate IB should wait for IB itself rather than a fixed time
+after POR_N rises.
 
 The front end keeps the supply only for about 0.2 us once the carrier stops (see Hold-up through a
 carrier gap), so a tag that must keep its logic running through a reader pulse needs storage of its
@@ -229,8 +230,8 @@ Results
 -------
 
 Every figure in the table below comes from one CI run (``.ci/run``) on a clean clone of commit
-0c4fc08 with an empty HOME, which ran ``signoff run`` on each configuration in signoff/ and took
-64 min 18 s on 8 cores with 431 min of user CPU. Every row was met and every planted fault was
+e86ee85 with an empty HOME, which ran ``signoff run`` on each configuration in signoff/ and took
+52 min 35 s on 8 cores with 358 min of user CPU. Every row was met and every planted fault was
 caught. The netlist column says which netlist made a figure. "extracted" is Magic's extraction of
 the drawn cells, capacitance only, which the front end's configuration simulates with parallel
 fingers merged. "schematic" is the cells' SPICE files, which carry no wire loads. The model rows
@@ -286,10 +287,10 @@ CI prints, and no release can be cut while one does. None is marked out of reach
   time on the extracted cell: after 1 us at 0.6 V POR_N is still at 11 to 31% of VDD at 0.85 V
   (0.5 to 5.3% on the schematic), while a dip to 0 V there holds it below 0.4% (runs of our own
   with the dip testbench on the version of 0c4fc08). The reset notes give the cause.
-* CI took 64 min 18 s with 431 min of user CPU on 8 cores on a machine about twice as slow as the
+* CI took 52 min 35 s with 358 min of user CPU on 8 cores on a machine about twice as slow as the
   one before, where the carrier testbench of the reset before this one runs 260 s alone rather
-  than 130 s. Scaled to the machine of the simulation notes that is about 53 minutes and
-  356 CPU minutes, over the 30 minutes and 200 CPU minutes that CI aims at (see the
+  than 130 s. Scaled to the machine of the simulation notes that is about 43 minutes and
+  296 CPU minutes, over the 30 minutes and 200 CPU minutes that CI aims at (see the
   simulation notes).
 
 The two stretch rows are missed and stay printed. The efficiency at tt is 30.8% against 35%, and

@@ -390,7 +390,8 @@ the output.
      - After a dip the reset releases 0.4 to 1.4 us after the supply returns, while the bias takes
        3.4 to 7.6 us to settle.
      - costs margin
-     - Stated in the datasheet: IB is not settled for up to 8 us after POR_N rises.
+     - Stated in the datasheet: IB settles within 8.99 us of a supply ramp, and can take longer
+       after EN or over mismatch, so logic waits for IB itself rather than a fixed time.
      - the datasheet's reset section
    * - S6
      - Supply rising within 2 us to under 0.85 V: the reset released.
@@ -398,8 +399,8 @@ the output.
      - b compared with a replica of a, on a tail mirrored from a. xmh driven by POR_N inverted.
      - rows fast_rise, fast_rise_mc, edge_held_*
    * - S7
-     - The bias testbench stepped 0.2 us on its 1 us ramp, reading start-up up to half a
-       microsecond short. Rail clamp notes claimed on-times no testbench showed.
+     - The bias testbench stepped 0.2 us on its 1 us ramp, reading start-up up to 0.54 us
+       short. Rail clamp notes claimed on-times no testbench showed.
      - costs margin
      - 1 us ramp rerun at 5 ns; notes narrowed.
      - row bias_start

@@ -72,8 +72,9 @@ the start-up before, this one holds no state, so it rearms by itself whenever th
 Results
 -------
 
-From ``signoff sim signoff/frontend.toml bias --corner C --schematic`` (fast 1 us and slow 1 ms
-ramps against a reference copy started at its operating point), schematic, nominal devices:
+From the bias testbench in the clean-clone CI run of e86ee85 (row ``bias_start`` of
+signoff/frontend.toml: fast 1 us and slow 1 ms ramps against a reference copy started at its
+operating point, the fast one at a step of at most 5 ns), extracted bias, nominal devices:
 
 .. list-table::
    :header-rows: 1
@@ -82,16 +83,16 @@ ramps against a reference copy started at its operating point), schematic, nomin
      - start_us
      - ib_na
    * - tt
-     - 4.68
+     - 5.28
      - 54.5
    * - ss_cold
-     - 7.58
+     - 8.99
      - 29.4
    * - ff_hot
-     - 3.44
+     - 3.69
      - 81.3
    * - sf_hot
-     - 3.82
+     - 4.40
      - 74.3
 
 The slow ramp settles before VDD reaches the corner supply at every corner. ``signoff sim

@@ -198,7 +198,7 @@ Bias and reset
      - 143
      - 0.819
      - 7.2
-     - 6.89
+     - 7.14
      - 32
      - 0.05, 0.03, 0.03
    * - tt, 85 C
@@ -206,7 +206,7 @@ Bias and reset
      - 214
      - 0.767
      - 7.3
-     - 1.35
+     - 2.32
      - 67
      - 0.04, 0.03, 0.02
    * - ss, -40 C
@@ -214,7 +214,7 @@ Bias and reset
      - 144
      - 0.873
      - 7.2
-     - 7.58
+     - 7.82
      - 29
      - 0.19, 0.07, 0.06
    * - ss, 85 C
@@ -222,7 +222,7 @@ Bias and reset
      - 214
      - 0.825
      - 7.3
-     - 2.14
+     - 3.14
      - 63
      - 0.06, 0.05, 0.03
    * - ff, -40 C
@@ -230,7 +230,7 @@ Bias and reset
      - 143
      - 0.762
      - 7.2
-     - 6.45
+     - 6.59
      - 34
      - 0.03, 0.02, 0.02
    * - ff, 85 C
@@ -238,7 +238,7 @@ Bias and reset
      - 214
      - 0.707
      - 7.3
-     - 1.04
+     - 1.34
      - 72
      - 0.03, 0.03, 0.02
    * - sf, -40 C
@@ -246,7 +246,7 @@ Bias and reset
      - 144
      - 0.838
      - 7.2
-     - 6.79
+     - 7.12
      - 31
      - 0.08, 0.04, 0.04
    * - sf, 85 C
@@ -254,7 +254,7 @@ Bias and reset
      - 213
      - 0.785
      - 7.3
-     - 1.37
+     - 2.31
      - 65
      - 0.05, 0.04, 0.03
    * - fs, -40 C
@@ -262,7 +262,7 @@ Bias and reset
      - 142
      - 0.799
      - 7.2
-     - 6.99
+     - 7.16
      - 33
      - 0.03, 0.02, 0.02
    * - fs, 85 C
@@ -270,7 +270,7 @@ Bias and reset
      - 213
      - 0.749
      - 7.3
-     - 1.34
+     - 2.18
      - 69
      - 0.04, 0.03, 0.02
    * - ff, 85 C, wcs passives
@@ -278,7 +278,7 @@ Bias and reset
      - 211
      - 0.687
      - 6.9
-     - 1.04
+     - 1.34
      - 72
      - 0.03, 0.03, 0.04
    * - ff, -40 C, wcs passives
@@ -286,7 +286,7 @@ Bias and reset
      - 140
      - 0.748
      - 6.8
-     - 6.45
+     - 6.59
      - 34
      - 0.03, 0.02, 0.14
    * - ss, -40 C, bcs passives
@@ -294,7 +294,7 @@ Bias and reset
      - 149
      - 0.895
      - 7.6
-     - 7.58
+     - 7.82
      - 29
      - 0.10, 0.04, 0.03
    * - ss, 85 C, bcs passives
@@ -302,7 +302,7 @@ Bias and reset
      - 221
      - 0.855
      - 7.7
-     - 2.14
+     - 3.14
      - 63
      - 0.06, 0.05, 0.02
 
@@ -310,12 +310,14 @@ The testbenches are por (1 ms ramps to 1.2 V and back through 1 kOhm, with the b
 (nine supplies rising in 0.2, 1 or 2 us to 0.75, 0.80 or 0.84 V and held), bias (1 us and 1 ms
 ramps against a copy started at its operating point) and dip (the supply falling from 1.2 V as
 10 pF into 45 kOhm would, 1 us at the floor, a 1 us return), from ``signoff sim
-signoff/crossings/crossings.toml BENCH --corner x_... --schematic`` on the bias and reset of
-commit 0c4fc08 (runs of our own, schematic). The reset's trip follows the NMOS threshold and a resistor ratio, so the crossings with
-the resistor corner against the devices' corner release at 0.888 to 1.076 V. The hysteresis
-stays at 140 mV or more and the falling level at 0.895 V or less. The fast rises leave POR_N at
-7.7% of VDD at most, which is its share in the first tens of ns of the ramp, and every dip holds
-POR_N under 0.2% of VDD. The bias starts within 7.6 us everywhere.
+signoff/crossings/crossings.toml BENCH --corner x_... --schematic`` on the bias and reset of commit
+0c4fc08 (runs of our own, schematic; the bias column from the bias testbench of e86ee85, which runs
+the 1 us ramp at a step of at most 5 ns, on the same cells). The reset's trip follows the NMOS
+threshold and a resistor ratio, so the crossings with the resistor corner against the devices'
+corner release at 0.888 to 1.076 V. The hysteresis stays at 140 mV or more and the falling level at
+0.895 V or less. The fast rises leave POR_N at 7.7% of VDD at most, which is its share in the first
+tens of ns of the ramp, and every dip holds POR_N under 0.2% of VDD. The bias starts within 7.82 us
+everywhere.
 
 A dip from 2.5 V with wcs resistors at 85 C, outside the crossings above, still misses on the
 extracted cell (reset notes, signoff/pending dip_wcs).

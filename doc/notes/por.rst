@@ -347,6 +347,5 @@ through ``rb`` from the clamped 1 V, so it is still above ``ar`` at the end of t
 itself lies close under the falling level there (0.69 V at ff, 85 C with wcs passives, crossings
 notes). It is listed in signoff/pending (dip_wcs).
 
-The bias takes 3.4 to 7.6 us to settle within 10% of its current after a 1 us ramp, and the reset
-releases 0.4 to 1.7 us after a dip, so IB can still be settling when the logic leaves reset. The
-datasheet says so.
+The reset releases 0.4 to 1.7 us after a dip, so IB can still be settling when the logic leaves
+reset. The datasheet's reset section gives the bias's start-up and what the logic should do.

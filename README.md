@@ -36,8 +36,8 @@ rather than two.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 0c4fc08 with an
-empty HOME and CI=true (exit 0, 64 min 18 s on 8 cores, 431 min of user CPU). Unless its line says
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e86ee85 with an
+empty HOME and CI=true (exit 0, 52 min 35 s on 8 cores, 358 min of user CPU). Unless its line says
 otherwise, a figure is from the extracted layout: Magic's extraction of the drawn cells
 (capacitance only, parallel fingers merged), with 0.185 Ohm of pin route in series with each pin
 on the antenna fixture. The whole-front-end rows ran on the extracted core, and the reset rows on
@@ -72,7 +72,7 @@ doc/datasheet.rst has the results over every row with least, typical and most.
 | lowest POR_N through a dip to 0.95 V (% of VDD), own row | at least 50 | 99.3 | 99.3 | 99.1 | 99.2 | dip |
 | EN low to POR_N low (us), own row | at most 0.2 | 0.008 | 0.016 | 0.004 | 0.004 | enable |
 | EN back to POR_N high (us), own row | at most 2 | 0.065 | 0.218 | 0.023 | 0.033 | enable |
-| bias start-up, worst of a 1 us and a 1 ms ramp (us) | at most 10 | 4.91 | 8.66 | 3.15 | 4.03 | bias |
+| bias start-up, worst of a 1 us and a 1 ms ramp (us) | at most 10 | 5.28 | 8.99 | 3.69 | 4.40 | bias |
 | limiter loop phase margin (deg) | at least 45 | 180 | 180 | 180 | 180 | loop |
 | quiescent current at 1.5 V (uA) | at most 3 | 2.87 |  |  |  | iq |
 | substrate share of the rectified current at 4.5 Vpp (%), schematic, own row | at most 10 | 0.0005 | 0.0001 | 0.0012 | 0.0021 | share (signoff/schematic.toml) |
@@ -101,7 +101,7 @@ Over the mismatch runs (extracted unless said, same CI run):
 In the reset's own configuration (signoff/reset.toml, same CI run) the drawn bias and reset release
 at 0.898 to 1.076 V with 140 to 222 mV of hysteresis at tt, ss_cold, ff_hot and at the crossings of
 slow devices with bcs resistors (-40 and 85 C) and of fast devices with wcs resistors (85 C), and
-the bias starts within 8.75 us there. The reset takes no current from the bias.
+the bias starts within 8.98 us there. The reset takes no current from the bias.
 
 The limiter's loop gain stays below 0 dB at its 0.2 mA bias point, so its margin reads 180
 degrees, and at 6 Vpp the supply is held under 2.5 V by the bridge's own drop rather than by the
@@ -118,7 +118,7 @@ difference was 11.4 mV at tt, 18.8 mV at ss_cold, 13.7 mV at ff_hot and 12.3 mV 
 60 mV), and the model's own supply at 4.5 Vpp into 45 kOhm was 1.304, 1.245, 1.366 and 1.354 V
 (our own row, at least 1.2 V).
 
-CI took 64 min 18 s on 8 cores on this machine, on which the carrier testbench of the reset before
+CI took 52 min 35 s on 8 cores on this machine, on which the carrier testbench of the reset before
 this one runs 260 s alone, against 130 s on the machine of the run before. The simulation notes
 hold its budget and the scaling between machines. What is still open is listed with its reason
 in signoff/pending, which CI prints.
