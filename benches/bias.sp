@@ -23,9 +23,10 @@ xrefload refload refload 0 0 sg13_hv_nmos w=1u l=2u ng=1
 .ic v(xref.pg)={vdd-0.6} v(xref.ga)=0.5 v(xref.gr)=0.8 v(xref.deg)=0.05 v(xref.st)=0
 
 .control
-* Two runs of the same circuits. The 1 ms ramp and the reference run to 1.03 ms; the 1 us ramp
-* runs again for 30 us at a step of 5 ns, because a step of 0.2 us would place its last point
-* outside the band up to 0.2 us early. A bias that never starts on the 1 us ramp reads 29 us.
+* Two runs of the same circuits. The 1 ms ramp and the reference run to 1.03 ms at steps of up
+* to 0.2 us, which read the 1 us ramp's start-up 0.33 to 0.54 us early at the four corners, so
+* the 1 us ramp runs again for 30 us at a step of at most 5 ns. A bias that never starts reads
+* 29 us on the 1 us ramp and 30 us on the 1 ms ramp.
 tran 10n 1.03m 0 0.2u
 
 * reference current, at the end of the long run
