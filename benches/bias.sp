@@ -24,9 +24,9 @@ xrefload refload refload 0 0 sg13_hv_nmos w=1u l=2u ng=1
 
 .control
 * Two runs of the same circuits. The 1 ms ramp and the reference run to 1.03 ms at steps of up
-* to 0.2 us, which read the 1 us ramp's start-up 0.33 to 0.54 us early at the four corners, so
-* the 1 us ramp runs again for 30 us at a step of at most 5 ns. A bias that never starts reads
-* 29 us on the 1 us ramp and 30 us on the 1 ms ramp.
+* to 0.2 us, which read the 1 us ramp's start-up 0.33 to 0.54 us early at the four corners
+* (extracted bias, CI runs of 0c4fc08 and e86ee85), so the 1 us ramp runs again for 30 us at a
+* step of at most 5 ns.
 tran 10n 1.03m 0 0.2u
 
 * reference current, at the end of the long run

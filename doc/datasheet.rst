@@ -1,14 +1,14 @@
 UHF RFID power front end
 ========================
 
-This IP turns the 915 MHz carrier on the two antenna pins of a passive UHF RFID tag
-(ISO/IEC 18000-63) into the tag's supply. It is built in IHP SG13G2 from sg13_hv devices only. A
+This IP turns the 915 MHz carrier on the two antenna pins of a passive UHF RFID tag (ISO/IEC
+18000-63) into the tag's supply. It is built in IHP SG13G2 from sg13_hv devices only. A
 complementary bridge rectifier charges a 10 pF MIM capacitor on VDD. Pin clamps and an RC-triggered
 rail clamp protect the pins and the supply, a shunt limiter bounds VDD near the reader, and a
 MOS-only bias gives the logic a reference current. A power-on reset holds the logic in reset until
 VDD has passed about 1 V, however fast VDD rises, and asserts again whenever VDD falls below about
-0.8 V, in every reader pulse as on a slow supply. The front end has no trim and no logic, and EN is its only
-control pin.
+0.8 V, in every reader pulse as on a slow supply. The front end has no trim and no logic, and EN is
+its only control pin.
 
 Block diagram
 -------------
@@ -144,12 +144,11 @@ resets nothing. The CI run's figures are in the results table (rows ``por_rise``
 
 The reset holds on a fast rise too. Its detector compares two drain nodes that follow the supply at
 once, so a supply that rises within 0.2 to 2 us to 0.75, 0.80 or 0.84 V and stays there never
-releases it, at every corner and over 30 mismatch samples at each, on the extracted cell and on
-the schematic (rows ``fast_rise`` and ``fast_rise_mc``, testbench ``fast_ramp``, CI run of 0c4fc08).
-A tag at the
-edge of the reader's field sees exactly that supply. On the whole extracted front end, a 1.25 us
-carrier onset at 3.2 Vpp (tt), 3.4 Vpp (ss_cold) and 3.0 Vpp (ff_hot, sf_hot) settles the supply
-at 0.80 to 0.83 V and leaves POR_N at 5.5% of VDD at most (rows ``edge_held_*``, same run).
+releases it, at every corner and over 30 mismatch samples at each, on the extracted cell and on the
+schematic (rows ``fast_rise`` and ``fast_rise_mc``, testbench ``fast_ramp``, CI run of 0c4fc08). A
+tag at the edge of the reader's field sees exactly that supply. On the whole extracted front end, a
+1.25 us carrier onset at 3.2 Vpp (tt), 3.4 Vpp (ss_cold) and 3.0 Vpp (ff_hot, sf_hot) settles the
+supply at 0.80 to 0.83 V and leaves POR_N at 5.5% of VDD at most (rows ``edge_held_*``, same run).
 
 In a reader pulse the carrier stops and VDD falls with 10 pF and the logic's load. The reset asserts
 in the fall and holds POR_N low while the supply is low, whether or not the bias runs, and releases
@@ -170,10 +169,10 @@ after POR_N rises.
 
 The front end keeps the supply only for about 0.2 us once the carrier stops (see Hold-up through a
 carrier gap), so a tag that must keep its logic running through a reader pulse needs storage of its
-own. Holding 1.0 V from 1.2 V through a pulse of length T takes C = (I + Iq) T / 0.2 V, where I
-is the logic's current and Iq the front end's own draw, 2.87 uA at 1.5 V at tt (testbench ``iq``,
-extracted) and less at 1.0 to 1.2 V. The table is that plain calculation with Iq left out, so each
-figure is a lower bound:
+own. Holding 1.0 V from 1.2 V through a pulse of length T takes C = (I + Iq) T / 0.2 V, where I is
+the logic's current and Iq the front end's own draw, 2.87 uA at 1.5 V at tt (testbench ``iq``,
+extracted, the CI run under Results) and less at 1.0 to 1.2 V. The table is that plain calculation
+with Iq left out, so each figure is a lower bound:
 
 .. list-table:: Storage for 1.0 V through a reader pulse, from 1.2 V (pF)
    :header-rows: 1
@@ -215,10 +214,10 @@ peak is 3.0 V, and MP conducts only while its pin is about a PMOS threshold abov
 logic load the supply peaks at 1.796 to 1.916 V over the corners (row ``vmax``). With no load and
 EN low, the worst case for the limiter, it settles at 1.965 to 2.075 V (row ``vmax_open``), and at
 2.078 V at most over the 20 mismatch samples at sf_hot. These are figures of the CI run under
-Results, on the extracted core. At those supplies the limiter draws less than it does at 2.4 V, which is 9.23 uA at ff_hot,
-1.22 uA at tt and 0.51 uA at ss_cold (CI run, knee). Note that the settled testbench still drifts
-by about 6 mV/us at the end of its 1.5 us at tt and sf_hot. A 4 us schematic run at sf_hot in the
-simulation notes ended within 1 mV of the 1.5 us reading.
+Results, on the extracted core. At those supplies the limiter draws less than it does at 2.4 V,
+which is 9.23 uA at ff_hot, 1.22 uA at tt and 0.51 uA at ss_cold (CI run, knee). Note that the
+settled testbench still drifts by about 6 mV/us at the end of its 1.5 us at tt and sf_hot. A 4 us
+schematic run at sf_hot in the simulation notes ended within 1 mV of the 1.5 us reading.
 
 The limiter's loop is stable where it is active. Biased at 0.2 mA through the bridge's highest
 output resistance at 6 Vpp (2.2 kOhm), its DC loop gain is -4.3 to -6.7 dB over the four corners

@@ -390,8 +390,8 @@ the output.
      - After a dip the reset releases 0.4 to 1.4 us after the supply returns, while the bias takes
        3.4 to 7.6 us to settle.
      - costs margin
-     - Stated in the datasheet: IB settles within 8.99 us of a supply ramp, and can take longer
-       after EN or over mismatch, so logic waits for IB itself rather than a fixed time.
+     - Stated in the datasheet: IB settles within 8.99 us of a supply ramp (extracted, CI run of
+       e86ee85), and can take longer after EN or over mismatch, so logic waits for IB itself.
      - the datasheet's reset section
    * - S6
      - Supply rising within 2 us to under 0.85 V: the reset released.
@@ -399,10 +399,11 @@ the output.
      - b compared with a replica of a, on a tail mirrored from a. xmh driven by POR_N inverted.
      - rows fast_rise, fast_rise_mc, edge_held_*
    * - S7
-     - The bias testbench stepped 0.2 us on its 1 us ramp, reading start-up up to 0.54 us
-       short. Rail clamp notes claimed on-times no testbench showed.
+     - The bias testbench's 0.2 us step read the 1 us ramp's start-up up to 0.54 us short
+       (extracted, CI runs of 0c4fc08, e86ee85). Rail clamp notes claimed on-times no testbench
+       showed.
      - costs margin
-     - 1 us ramp rerun at 5 ns; notes narrowed.
+     - Rerun at 5 ns; notes narrowed.
      - row bias_start
 
 Findings of the review of the verification-cost landing that later work takes, open here: Q1 (pin

@@ -17,9 +17,9 @@ always leaves the zero-current region once the start-up has pushed it, even with
 a few mV that the small units have.
 
 The bias feeds only the logic now. The reset takes its trip and its timing from its own devices
-(see the reset notes), so the bias must start at every corner and sample, keep one operating
-point, and start within 10 us on nominal devices. IB leaves the front end as a port, and the testbenches load it with
-the logic's bias input, a diode-connected 1/2 um NMOS.
+(see the reset notes), so the bias must start at every corner and sample, keep one operating point,
+and start within 10 us on nominal devices. IB leaves the front end as a port, and the testbenches
+load it with the logic's bias input, a diode-connected 1/2 um NMOS.
 
 .. list-table:: Ports
    :header-rows: 1

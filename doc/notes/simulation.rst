@@ -660,9 +660,9 @@ landing must finish.
 The bias testbench runs its 1 us ramp a second time, for 30 us at a step of at most 5 ns, so that
 the last point outside the band lies within 5 ns of the crossing. ``signoff sim
 signoff/frontend.toml bias --corner tt`` took 13.2 s of user CPU with it and 8.1 s with the single
-run at a step of up to 0.2 us (the whole command, extracted bias, on the machine of the section
-above). The testbench runs at the front end's four corners and the reset's six, so the second run
-adds about a minute of CPU to CI. A clean-clone CI run of e86ee85, which has it, took 52 min 35 s
-with 358 min of user CPU (exit 0, every configuration SIGNOFF PASS), with the carrier testbench
-at 312 s a run against 333 s in the run of 0c4fc08 (``python3 -m frontend.budget``), so the machine
-ran faster than in that run.
+run at a step of up to 0.2 us (the whole command, extracted bias, runs of our own with the
+testbenches of e86ee85 and 5bfe6a2, on the machine of the section above). The testbench runs at the
+front end's four corners and the reset's six, so the second run adds about a minute of CPU to CI. A
+clean-clone CI run of e86ee85, which has it, took 52 min 35 s with 358 min of user CPU (exit 0,
+every configuration SIGNOFF PASS), with the carrier testbench at 312 s a run against 333 s in the
+run of 0c4fc08 (``python3 -m frontend.budget``), so the machine ran faster than in that run.
